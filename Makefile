@@ -1,0 +1,38 @@
+PYTHON ?= python3
+PULSE_RUN = build/signoff/diecoa.sim.pulse/spec/pulse/tt
+
+.PHONY: all deps gmid cells sizes test pulse signoff clean
+
+all: deps gmid cells
+
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+gmid: build/gmid/nmos.csv
+
+build/gmid/nmos.csv: sizing/gmid.py
+	$(PYTHON) sizing/gmid.py --out build/gmid
+
+cells: cells/feedback.sp
+
+cells/feedback.sp: cells/feedback.py
+	$(PYTHON) cells/feedback.py
+
+sizes: gmid
+	$(PYTHON) sizing/size.py
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+pulse: all
+	signoff sim signoff/diecoa.toml pulse --corner tt
+	$(PYTHON) -m diecoa.plot $(PULSE_RUN)/pulse.txt doc/pulse_tt.png
+
+signoff: all
+	signoff run signoff/diecoa.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+diecoa common-mode loop gains, output and node A
+.include $ROOT/benches/fixture.sp
+
+Vdd VDD 0 {vdd}
+Vcm VCMS 0 {vdd/2}
+Rcm VCMS VCM 1k
+Xiref IREFS VDD 0 iref_source
+Viref IREFS IREF 0
+Ven ENS 0 {vdd}
+Ren ENS EN 1k
+Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive code=16
+Cpd INP INN 20p
+Ipd INN INP 0.1u
+
+* the amplifier opened at OCM and ACM for the probes, in its gain-4 network
+Xbias IREF EN VCM AP AN ENB NB1 NB2 NB3 NB4 PB1 PB2 NBT VDD 0 bias
+Xin INP INN XP XN VCM NB1 EN ENB VDD 0 input_stage
+Xmir XP XN AP AN ACM PB1 NB2 EN ENB VDD 0 mirrors
+Xout AP AN OUTP OUTN FBP FBN OCM PB2 NB3 EN ENB VDD 0 output_stage
+Xcm OUTP OUTN AP AN VCM OCMD ACMD NB4 EN ENB VDD 0 cmfb
+Xdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 INP INN NBT EN ENB VDD 0 trim_dac
+Xfb FBP FBN INP INN 0 feedback
+Xlp OUTP VCM 0 adc_load
+Xln OUTN VCM 0 adc_load
+
+Vpo OCMD OCM dc 0 ac 0
+Iio 0 OCM dc 0 ac 0
+Vpa ACMD ACM dc 0 ac 0
+Iia 0 ACM dc 0 ac 0
+
+.control
+alter Vpo acmag=1
+alter Vpa acmag=0
+ac dec 20 1 3g
+let tv = -v(OCMD) / v(OCM)
+alter Vpo acmag=0
+alter Iio acmag=1
+ac dec 20 1 3g
+let ti = -i(Vpo) / (i(Vpo) + 1)
+alter Iio acmag=0
+alter Vpa acmag=1
+ac dec 20 1 3g
+let tv = -v(ACMD) / v(ACM)
+alter Vpa acmag=0
+alter Iia acmag=1
+ac dec 20 1 3g
+let ti = -i(Vpa) / (i(Vpa) + 1)
+
+let tv_out = ac1.tv
+let ti_out = ac2.ti
+let tv_a = ac3.tv
+let ti_a = ac4.ti
+set wr_singlescale
+set wr_vecnames
+wrdata cmloop.txt tv_out ti_out tv_a ti_a
+.endc
+.end

@@ -1,0 +1,46 @@
+diecoa common-mode rejection, open loop at AC
+.include $ROOT/cells/coa.sp
+.include $ROOT/benches/fixture.sp
+
+Vdd VDD 0 {vdd}
+Vcm VCMS 0 {vdd/2}
+Rcm VCMS VCM 1k
+Xiref IREFS VDD 0 iref_source
+Viref IREFS IREF 0
+Ven ENS 0 {vdd}
+Ren ENS EN 1k
+Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive code=16
+Cpd INP INN 20p
+Ipd INN INP 0.1u
+
+* differential input 0.5 and -0.5, common-mode input 1 and 1
+* unity-gain loop closed at DC through 1 TH, feedback terminals shorted to VCM at AC
+Xu INP INN OUTP OUTN FBP FBN VCM IREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 coa
+Lbp FBP INP 1T
+Lbn FBN INN 1T
+Cbp FBP VCM 1T
+Cbn FBN VCM 1T
+Vmp OUTP LP 0
+Vmn OUTN LN 0
+Xlp LP VCM 0 adc_load
+Xln LN VCM 0 adc_load
+Iip 0 INP dc 0 ac 0
+Iin 0 INN dc 0 ac 0
+
+.control
+alter Iip acmag=0.5
+alter Iin acmag=0.5
+alter Iin acphase=180
+ac dec 10 1 1meg
+let adm = i(Vmp) - i(Vmn)
+alter Iip acmag=1
+alter Iin acmag=1
+alter Iin acphase=0
+ac dec 10 1 1meg
+let acm = i(Vmp) - i(Vmn)
+let adm = ac1.adm
+set wr_singlescale
+set wr_vecnames
+wrdata cmrr.txt adm acm
+.endc
+.end

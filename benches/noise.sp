@@ -1,0 +1,28 @@
+diecoa input noise current, .noise estimate
+.include $ROOT/cells/coa.sp
+.include $ROOT/cells/diecoa.sp
+.include $ROOT/benches/fixture.sp
+
+Vdd VDD 0 {vdd}
+Vcm VCMS 0 {vdd/2}
+Rcm VCMS VCM 1k
+Xiref IREFS VDD 0 iref_source
+Viref IREFS IREF 0
+Ven ENS 0 {vdd}
+Ren ENS EN 1k
+Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive code=16
+Cpd INP INN 20p
+Ipd INN INP dc 0.1u ac 1
+
+Xdut INP INN OUTP OUTN VCM IREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 diecoa
+Xlp OUTP VCM 0 adc_load
+Xln OUTN VCM 0 adc_load
+
+.control
+noise v(OUTP, OUTN) Ipd dec 20 100 100k
+setplot noise2
+* referred to the photocurrent by ngspice; the differential input i(INP) - i(INN) is twice that
+let in_rms_na = 2e9 * inoise_total
+print in_rms_na
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements and the production trim procedure of diecoa."""

@@ -1,0 +1,63 @@
+"""A small driver for ngspice's shared library, for runs that decide between analyses."""
+
+import ctypes
+import ctypes.util
+import os
+
+
+class SpiceError(Exception):
+    """ngspice failed or gave no value."""
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("realdata", ctypes.POINTER(ctypes.c_double)), ("compdata", ctypes.c_void_p),
+                ("length", ctypes.c_int)]
+
+
+_PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class Spice:
+    def __init__(self, library=None):
+        name = library or os.environ.get("NGSPICE_LIBRARY") or ctypes.util.find_library("ngspice")
+        if not name:
+            raise SpiceError("libngspice is not installed")
+        self.lib = ctypes.CDLL(name)
+        self.log = []
+        self.exited = False
+        # keep the callbacks alive as long as the library may call them
+        self._callbacks = (_PRINT(self._print), _STATUS(lambda *_: 0), _EXIT(self._exit),
+                           _RUNNING(lambda *_: 0))
+        self.lib.ngSpice_Init.argtypes = [_PRINT, _STATUS, _EXIT, ctypes.c_void_p, ctypes.c_void_p,
+                                          _RUNNING, ctypes.c_void_p]
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        printer, status, leave, running = self._callbacks
+        self.lib.ngSpice_Init(printer, status, leave, None, None, running, None)
+
+    def _print(self, text, _ident, _user):
+        self.log.append(text.decode(errors="replace"))
+        return 0
+
+    def _exit(self, status, _unload, _quit, _ident, _user):
+        self.exited = True
+        return 0
+
+    def command(self, line):
+        start = len(self.log)
+        if self.lib.ngSpice_Command(line.encode()) != 0 or self.exited:
+            raise SpiceError(f"ngspice refused '{line}'")
+        errors = [entry for entry in self.log[start:] if "error" in entry.lower()]
+        if errors:
+            raise SpiceError(f"'{line}': {errors[0].strip()}")
+
+    def value(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.realdata or info.contents.length < 1:
+            raise SpiceError(f"no vector {name}")
+        return info.contents.realdata[info.contents.length - 1]

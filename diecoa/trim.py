@@ -1,0 +1,112 @@
+"""Production offset trim: binary search of the code at 27 C with the inputs open.
+
+Run as a command bench: python3 -m diecoa.trim. It reads the corner's models and
+the cells from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and
+prints code, offset_before_na and offset_after_na.
+"""
+
+import os
+import shutil
+import sys
+from pathlib import Path
+
+from .ngshared import Spice, SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+BITS = 6
+TRIM_TEMP = 27.0
+CHECK_TEMPS = (-20.0, 27.0, 85.0)
+NOMINAL_GAIN = 4.0
+
+
+class TrimError(Exception):
+    """The procedure could not finish."""
+
+
+def search(output, bits=BITS):
+    """Code whose output lies nearest zero, for an output that rises with the code.
+
+    output(code) returns the differential output current. A successive
+    approximation keeps each bit while the output stays at or below zero, then
+    the code and the next one up are compared.
+    """
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if output(trial) <= 0:
+            code = trial
+    if code == 0 and output(0) > 0:
+        return 0
+    if code < (1 << bits) - 1 and abs(output(code + 1)) < abs(output(code)):
+        return code + 1
+    return code
+
+
+def procedure(output):
+    """output(code, temp) gives the differential output current; returns the figures."""
+    code = search(lambda trial: output(trial, TRIM_TEMP))
+    before = (output(31, TRIM_TEMP) + output(32, TRIM_TEMP)) / 2 / NOMINAL_GAIN
+    after = max(abs(output(code, temp)) / NOMINAL_GAIN for temp in CHECK_TEMPS)
+    return {"code": code, "offset_before_na": before * 1e9, "offset_after_na": after * 1e9}
+
+
+def _deck(folder, header, netlist):
+    lines = ["diecoa production trim, inputs open", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / name}" for name in
+              ("cells/coa.sp", "cells/diecoa.sp", "benches/fixture.sp", "benches/trim.cir")]
+    path = Path(folder) / "trim.sp"
+    path.write_text("\n".join(lines + [".end", ""]))
+    return path
+
+
+def _environment():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise TrimError(f"{', '.join(missing)} not set; run this through signoff")
+    header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise TrimError(f"{path} is missing")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not kit.is_file():
+        raise TrimError(f"{kit} is missing")
+    shutil.copy(kit, folder / ".spiceinit")
+    os.environ["PDK"] = "ihp-sg13g2"
+    return header, netlist, folder
+
+
+def simulator(deck):
+    spice = Spice()
+    os.chdir(deck.parent)
+    spice.command(f"source {deck.name}")
+    cache = {}
+
+    def output(code, temp):
+        if (code, temp) not in cache:
+            # alterparam keeps the sample's mismatch; reset before the new operating point
+            spice.command(f"alterparam code={code}")
+            spice.command("reset")
+            spice.command(f"option temp={temp}")
+            spice.command("op")
+            text = "".join(spice.log[-20:]).lower()
+            if "aborted" in text or "failed" in text:
+                raise SpiceError(f"operating point failed at code {code}, {temp} C")
+            cache[code, temp] = spice.value("vmp#branch") - spice.value("vmn#branch")
+            print(f"note: code {code} at {temp:g} C gives {cache[code, temp] * 1e9:.2f} nA out")
+        return cache[code, temp]
+
+    return output
+
+
+def main():
+    try:
+        header, netlist, folder = _environment()
+        figures = procedure(simulator(_deck(folder, header, netlist)))
+    except (TrimError, SpiceError) as error:
+        sys.exit(f"trim: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,46 @@
+import pytest
+
+from diecoa import trim
+
+
+def amplifier(offset, gain=4.0, step=40e-9):
+    # output of an ideal part: gain times (offset plus the DAC's share)
+    return lambda code, temp=27.0: gain * (offset + (code - 31.5) * step)
+
+
+@pytest.mark.parametrize("offset", [-1.2e-6, -0.33e-6, -15e-9, 0.0, 17e-9, 0.5e-6, 1.25e-6])
+def test_search_finds_the_code_nearest_zero(offset):
+    output = amplifier(offset)
+    code = trim.search(output)
+    assert abs(output(code)) == min(abs(output(trial)) for trial in range(64))
+
+
+def test_search_in_both_directions_of_a_half_step():
+    # codes 32 and 33 share the boundary at -40 nA, codes 31 and 30 at +40 nA
+    assert trim.search(amplifier(-39e-9)) == 32 and trim.search(amplifier(-41e-9)) == 33
+    assert trim.search(amplifier(39e-9)) == 31 and trim.search(amplifier(41e-9)) == 30
+
+
+def test_search_saturates_beyond_the_range():
+    assert trim.search(amplifier(2e-6)) == 0
+    assert trim.search(amplifier(-2e-6)) == 63
+
+
+def test_procedure_reports_worst_temperature_and_the_offset_before_trim():
+    def output(code, temp):
+        drift = {-20.0: 1.1, 27.0: 1.0, 85.0: 0.9}[temp]
+        return 4.0 * (0.3e-6 * drift + (code - 31.5) * 40e-9)
+
+    figures = trim.procedure(output)
+    assert figures["offset_before_na"] == pytest.approx(300.0)
+    code = figures["code"]
+    expected = max(abs(output(code, temp)) / 4 for temp in (-20.0, 27.0, 85.0)) * 1e9
+    assert figures["offset_after_na"] == pytest.approx(expected)
+    assert 25.0 < figures["offset_after_na"] < 40.0
+
+
+def test_procedure_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit, match="not set"):
+        trim.main()
