@@ -28,6 +28,9 @@ Iip 0 INP dc 0 ac 0
 Iin 0 INN dc 0 ac 0
 
 .control
+* the nodes a reach VCM only after tens of microseconds from a cold start, so the
+* operating point comes from a long transient with no gmin or source stepping
+optran 0 0 0 20n 60u 0
 alter Iip acmag=0.5
 alter Iin acmag=0.5
 alter Iin acphase=180

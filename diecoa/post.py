@@ -10,6 +10,7 @@ from .waves import MeasureError, column, read_table
 
 STEP = 5e-6
 SETTLE_BAND = 0.2e-6
+GAIN_WINDOWS = ((4.5e-6, 5e-6), (9.5e-6, 10e-6))
 
 
 def _table(folder, name):
@@ -40,7 +41,10 @@ def pulse(folder):
 
 def gain(folder):
     table, path = _table(folder, "gain.txt")
-    slope, sign, error = slope_error(column(table, "din", path), column(table, "dout", path))
+    time = column(table, "time", path)
+    points = [(mean_between(time, column(table, "din", path), *window),
+               mean_between(time, column(table, "dout", path), *window)) for window in GAIN_WINDOWS]
+    slope, sign, error = slope_error([point[0] for point in points], [point[1] for point in points])
     return {"slope": slope, "sign": sign, "error_pct": error}
 
 

@@ -60,16 +60,32 @@ def test_header_without_rows_fails():
 
 
 def test_missing_column_fails(tmp_path):
-    write_table(tmp_path / "gain.txt", ["i-sweep", "din", "out"], [(0, -5e-6, -2e-5), (1, 5e-6, 2e-5)])
+    write_table(tmp_path / "gain.txt", ["time", "din", "out"], gain_rows(4.0))
     with pytest.raises(MeasureError, match="dout"):
         post.gain(tmp_path)
 
 
+def gain_rows(slope, ambient_out=0.4e-6):
+    rows = []
+    for index in range(0, 1001):
+        t = index * 1e-8
+        din = -4.8e-6 if t < 5e-6 else 5.2e-6
+        rows.append((t, din, ambient_out + slope * din))
+    return rows
+
+
 def test_gain_figures(tmp_path):
-    write_table(tmp_path / "gain.txt", ["i-sweep", "din", "dout"], [(-2.4e-6, -4.8e-6, -19.0e-6), (2.6e-6, 5.2e-6, 21.0e-6)])
+    write_table(tmp_path / "gain.txt", ["time", "din", "dout"], gain_rows(4.0))
     figures = post.gain(tmp_path)
     assert figures["slope"] == pytest.approx(4.0)
     assert figures["sign"] == 1 and figures["error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_of_an_inverting_part_and_a_halved_gain(tmp_path):
+    write_table(tmp_path / "gain.txt", ["time", "din", "dout"], gain_rows(-4.0))
+    assert post.gain(tmp_path)["sign"] == -1
+    write_table(tmp_path / "gain.txt", ["time", "din", "dout"], gain_rows(2.0))
+    assert post.gain(tmp_path)["error_pct"] == pytest.approx(50.0)
 
 
 def test_complex_columns_are_paired(tmp_path):

@@ -1,0 +1,94 @@
+.subckt mirrors XP XN AP AN ACM PB1 NB2 EN ENB VDD VSS
+* xp mirror
+* Source degeneration keeps the matched units small, so the xp and yp poles stay near 20 MHz.
+XRP1A VDD SP1A VSS rppd w=1u l=240u ; degeneration, about 0.3 V at 5 uA
+XRP1B VDD SP1B VSS rppd w=1u l=240u ; degeneration
+XRP1C VDD SP1C VSS rppd w=1u l=240u ; degeneration
+XRP1D VDD SP1D VSS rppd w=1u l=240u ; degeneration
+XMP1A DP1A XP SP1A SP1A sg13_hv_pmos w=73.75u l=1u ng=8 ; input unit, 5 uA at gm/ID 18, well on its source so xp sits high
+XMP1B DP1B XP SP1B SP1B sg13_hv_pmos w=73.75u l=1u ng=8 ; input unit
+XMP1C DP1C XP SP1C SP1C sg13_hv_pmos w=73.75u l=1u ng=8 ; half copy into an
+XMP1D DP1D XP SP1D SP1D sg13_hv_pmos w=73.75u l=1u ng=8 ; half copy into the yp mirror
+XMC1A XP VPC DP1A VDD sg13_hv_pmos w=5.43u l=0.5u ng=1 ; input cascode
+XMC1B XP VPC DP1B VDD sg13_hv_pmos w=5.43u l=0.5u ng=1 ; input cascode
+XMC1C AN VPC DP1C VDD sg13_hv_pmos w=5.43u l=0.5u ng=1 ; output cascode, sets ra
+XMC1D YP VPC DP1D VDD sg13_hv_pmos w=5.43u l=0.5u ng=1 ; output cascode
+
+* xn mirror
+XRP2A VDD SP2A VSS rppd w=1u l=240u ; degeneration
+XRP2B VDD SP2B VSS rppd w=1u l=240u ; degeneration
+XRP2C VDD SP2C VSS rppd w=1u l=240u ; degeneration
+XRP2D VDD SP2D VSS rppd w=1u l=240u ; degeneration
+XMP2A DP2A XN SP2A SP2A sg13_hv_pmos w=73.75u l=1u ng=8 ; input unit
+XMP2B DP2B XN SP2B SP2B sg13_hv_pmos w=73.75u l=1u ng=8 ; input unit
+XMP2C DP2C XN SP2C SP2C sg13_hv_pmos w=73.75u l=1u ng=8 ; half copy into ap
+XMP2D DP2D XN SP2D SP2D sg13_hv_pmos w=73.75u l=1u ng=8 ; half copy into the yn mirror
+XMC2A XN VPC DP2A VDD sg13_hv_pmos w=5.43u l=0.5u ng=1 ; input cascode
+XMC2B XN VPC DP2B VDD sg13_hv_pmos w=5.43u l=0.5u ng=1 ; input cascode
+XMC2C AP VPC DP2C VDD sg13_hv_pmos w=5.43u l=0.5u ng=1 ; output cascode, sets ra
+XMC2D YN VPC DP2D VDD sg13_hv_pmos w=5.43u l=0.5u ng=1 ; output cascode
+
+* nmos mirrors
+XRN1A SN1A VSS VSS rppd w=1u l=380u ; degeneration, about 0.5 V at 5 uA
+XRN1B SN1B VSS VSS rppd w=1u l=380u ; degeneration
+XMN1A DN1A YP SN1A VSS sg13_hv_nmos w=7.52u l=2u ng=2 ; input unit, 5 uA at gm/ID 10
+XMN1B DN1B YP SN1B VSS sg13_hv_nmos w=7.52u l=2u ng=2 ; copy out of ap
+XMK1A YP VNC DN1A VSS sg13_hv_nmos w=1.23u l=0.5u ng=1 ; input cascode
+XMK1B AP VNC DN1B VSS sg13_hv_nmos w=1.23u l=0.5u ng=1 ; output cascode, sets ra
+XRN2A SN2A VSS VSS rppd w=1u l=380u ; degeneration
+XRN2B SN2B VSS VSS rppd w=1u l=380u ; degeneration
+XMN2A DN2A YN SN2A VSS sg13_hv_nmos w=7.52u l=2u ng=2 ; input unit
+XMN2B DN2B YN SN2B VSS sg13_hv_nmos w=7.52u l=2u ng=2 ; copy out of an
+XMK2A YN VNC DN2A VSS sg13_hv_nmos w=1.23u l=0.5u ng=1 ; input cascode
+XMK2B AN VNC DN2B VSS sg13_hv_nmos w=1.23u l=0.5u ng=1 ; output cascode, sets ra
+
+* node a common-mode correction
+XMA1 DA1 ACM VSS VSS sg13_hv_nmos w=1.4u l=10u ng=1 ; 1 uA at gm/ID 5, long for matching
+XMA2 DA2 ACM VSS VSS sg13_hv_nmos w=1.4u l=10u ng=1 ; 1 uA correction sink
+XML1 AP VNC DA1 VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ; cascode, keeps ra high
+XML2 AN VNC DA2 VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 ; cascode
+XMF1 DF1 PB1 VDD VDD sg13_hv_pmos w=1.96u l=4u ng=1 ; 1 uA that balances xma1
+XMF2 DF2 PB1 VDD VDD sg13_hv_pmos w=1.96u l=4u ng=1 ; 1 uA that balances xma2
+XMG1 AP VPC DF1 VDD sg13_hv_pmos w=1.09u l=0.5u ng=1 ; cascode
+XMG2 AN VPC DF2 VDD sg13_hv_pmos w=1.09u l=0.5u ng=1 ; cascode
+
+* cascode bias
+XMR1 PB1 PB1 VDD VDD sg13_hv_pmos w=1.96u l=4u ng=1 ; line diode unit, matches xmf
+XMR2 PB1 PB1 VDD VDD sg13_hv_pmos w=1.96u l=4u ng=1 ; line diode unit
+XMR3 VNC PB1 VDD VDD sg13_hv_pmos w=1.96u l=4u ng=1 ; 1 uA into the vnc stack
+XMSN1 VNC VNC SNC VSS sg13_hv_nmos w=0.41u l=2u ng=1 ; two diodes cover vgs, degeneration and vdsat
+XMSN2 SNC SNC VSS VSS sg13_hv_nmos w=0.41u l=2u ng=1 ; lower diode of the vnc stack
+XMB1 NB2 NB2 VSS VSS sg13_hv_nmos w=3.01u l=2u ng=1 ; line diode, small for a fast wake-up
+XMB2 VPC NB2 VSS VSS sg13_hv_nmos w=3.01u l=2u ng=1 ; 2 uA out of the vpc stack
+XMSP1 SPC SPC VDD VDD sg13_hv_pmos w=9.38u l=1u ng=2 ; upper diode of the vpc stack
+XMSP2 VPC VPC SPC VDD sg13_hv_pmos w=9.38u l=1u ng=2 ; two diodes cover vsg, degeneration and vdsat
+
+* power-down
+XMXP1 PB1 EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; pb1 high
+XMXP2 VPC EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; pmos cascodes off
+XMXP3 XP EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; xp mirror off
+XMXP4 XN EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; xn mirror off
+XMXN1 NB2 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; nb2 low
+XMXN2 VNC ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; nmos cascodes off
+XMXN3 YP ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; yp mirror off
+XMXN4 YN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; yn mirror off
+
+* node a capacitors
+* Three plates a node, because the kit limits one plate to 5625 um2.
+XCA1 AP VSS cap_cmim w=62u l=62u ; 5.8 pF, with the fcs gm sets a 2 MHz crossover
+XCA2 AP VSS cap_cmim w=62u l=62u ; 5.8 pF
+XCA3 AP VSS cap_cmim w=62u l=62u ; 5.8 pF
+XCA4 AN VSS cap_cmim w=62u l=62u ; 5.8 pF
+XCA5 AN VSS cap_cmim w=62u l=62u ; 5.8 pF
+XCA6 AN VSS cap_cmim w=62u l=62u ; 5.8 pF
+
+* wire loads
+XCW1 XP VSS cparasitic c=30f ; input route from the input stage
+XCW2 XN VSS cparasitic c=30f ; input route from the input stage
+XCW3 AP VSS cparasitic c=40f ; node a route to the output stage and cmfb
+XCW4 AN VSS cparasitic c=40f ; node a route to the output stage and cmfb
+XCW5 PB1 VSS cparasitic c=20f ; bias line
+XCW6 NB2 VSS cparasitic c=20f ; bias line
+XCW7 VPC VSS cparasitic c=20f ; cascode gate line
+XCW8 VNC VSS cparasitic c=20f ; cascode gate line
+.ends mirrors
