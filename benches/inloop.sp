@@ -30,7 +30,7 @@ set num_threads=1
 
 * The loop closes inside the cell, so it is not cut. Each case runs twice, with current injected
 * first at the inputs and then at the common-gate gates, and T = -(g1/v1)(v2/g2) is the loop gain
-* at the gates with their loading kept. The DC loop gain is near 40 dB, so T always crosses unity.
+* at the gates with their loading kept. The DC loop gain is above 30 dB, so T always crosses unity.
 
 * differential with the photodiode
 alter @iph[acmag] = 1

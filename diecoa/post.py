@@ -18,25 +18,38 @@ def _table(folder, name):
     return read_table(path), path
 
 
-def _enable_time(time, enable):
+def _enable_rises(time, enable):
     half = max(enable) / 2
+    rises = []
     for index in range(len(time) - 1):
         if enable[index] < half <= enable[index + 1]:
             share = (half - enable[index]) / (enable[index + 1] - enable[index])
-            return time[index] + share * (time[index + 1] - time[index])
-    raise MeasureError("EN never rises")
+            rises.append(time[index] + share * (time[index + 1] - time[index]))
+    if not rises:
+        raise MeasureError("EN never rises")
+    return rises
+
+
+def _one_pulse(time, out, idd, start):
+    # windows as for a pulse whose EN and step rise at 1 us: the step ends at 9 us, EN at 13 us
+    shift = start - 1e-6
+    return {
+        "gain": pulse_gain(time, out, STEP, (8.5e-6 + shift, 9e-6 + shift), (12.5e-6 + shift, 13e-6 + shift)),
+        "settle_us": settling_time(time, out, start, 9e-6 + shift, SETTLE_BAND) * 1e6,
+        "idd_ua": mean_between(time, idd, 8e-6 + shift, 9e-6 + shift) * 1e6,
+    }
 
 
 def pulse(folder):
+    """Figures of the last pulse, and the gain and settling of the first one after power-up."""
     table, path = _table(folder, "pulse.txt")
     time = column(table, "time", path)
     out = column(table, "dout", path)
-    start = _enable_time(time, column(table, "en", path))
-    return {
-        "gain": pulse_gain(time, out, STEP),
-        "settle_us": settling_time(time, out, start, 9e-6, SETTLE_BAND) * 1e6,
-        "idd_ua": mean_between(time, column(table, "idd", path), 8e-6, 9e-6) * 1e6,
-    }
+    idd = column(table, "idd", path)
+    rises = _enable_rises(time, column(table, "en", path))
+    last = _one_pulse(time, out, idd, rises[-1])
+    first = _one_pulse(time, out, idd, rises[0])
+    return {**last, "gain_first": first["gain"], "settle_first_us": first["settle_us"]}
 
 
 def gain(folder):

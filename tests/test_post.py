@@ -42,6 +42,17 @@ def test_pulse_of_a_sign_swapped_amplifier(tmp_path):
     assert post.pulse(tmp_path)["gain"] == pytest.approx(-4.0, rel=1e-3)
 
 
+def test_two_pulses_are_told_apart(tmp_path):
+    slow = [(t, out * 0.5, idd, en) for t, out, idd, en in pulse_rows(tau=0.5e-6)]
+    fast = [(t + 20e-6, out, idd, en) for t, out, idd, en in pulse_rows(tau=0.25e-6)[1:]]
+    write_table(tmp_path / "pulse.txt", ["time", "dout", "idd", "en"], slow + fast)
+    figures = post.pulse(tmp_path)
+    assert figures["gain"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["gain_first"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(0.25 * math.log(20.8 / 0.2), rel=0.02)
+    assert figures["settle_first_us"] == pytest.approx(0.5 * math.log(10.4 / 0.2), rel=0.02)
+
+
 def test_garbled_and_short_records_fail(tmp_path):
     for name in ("garbled_pulse.txt", "short_row.txt"):
         (tmp_path / "pulse.txt").write_text((CASES / name).read_text())
