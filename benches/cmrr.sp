@@ -1,4 +1,4 @@
-diecoa common-mode rejection, open loop at AC
+diecoa common-mode rejection
 .include $ROOT/cells/coa.sp
 .include $ROOT/benches/fixture.sp
 
@@ -13,13 +13,11 @@ Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive code=16
 Cpd INP INN 20p
 Ipd INN INP 0.1u
 
-* differential input 0.5 and -0.5, common-mode input 1 and 1
-* unity-gain loop closed at DC through 1 TH, feedback terminals shorted to VCM at AC
+* unity-gain loop: both responses are divided by the same 1 + T, so their ratio is the
+* open-loop differential gain over the common-mode-to-differential gain
 Xu INP INN OUTP OUTN FBP FBN VCM IREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 coa
-Lbp FBP INP 1T
-Lbn FBN INN 1T
-Cbp FBP VCM 1T
-Cbn FBN VCM 1T
+Vfp FBP INP 0
+Vfn FBN INN 0
 Vmp OUTP LP 0
 Vmn OUTN LN 0
 Xlp LP VCM 0 adc_load
@@ -31,6 +29,8 @@ Iin 0 INN dc 0 ac 0
 * the nodes a reach VCM only after tens of microseconds from a cold start, so the
 * operating point comes from a long transient with no gmin or source stepping
 optran 0 0 0 20n 60u 0
+op
+* differential input 0.5 and -0.5, then common-mode input 1 and 1, around one operating point
 alter Iip acmag=0.5
 alter Iin acmag=0.5
 alter Iin acphase=180

@@ -52,9 +52,10 @@ class Spice:
         start = len(self.log)
         if self.lib.ngSpice_Command(line.encode()) != 0 or self.exited:
             raise SpiceError(f"ngspice refused '{line}'")
-        errors = [entry for entry in self.log[start:] if "error" in entry.lower()]
-        if errors:
-            raise SpiceError(f"'{line}': {errors[0].strip()}")
+        new = self.log[start:]
+        for index, entry in enumerate(new):
+            if "error" in entry.lower():
+                raise SpiceError(f"'{line}': " + " ".join(text.strip() for text in new[index:index + 3]))
 
     def value(self, name):
         info = self.lib.ngGet_Vec_Info(name.encode())

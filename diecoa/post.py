@@ -100,7 +100,7 @@ def cmrr(folder):
     freq = column(table, "frequency", path)
     differential = value_at(freq, column(table, "adm", path), 10.0)
     common = value_at(freq, column(table, "acm", path), 10.0)
-    return {"cmrr_db": ratio_db(differential, common), "adm_db": ratio_db(differential, 1.0)}
+    return {"cmrr_db": ratio_db(differential, common), "closed_dm_db": ratio_db(differential, 1.0)}
 
 
 def powerdown(folder):

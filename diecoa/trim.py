@@ -76,9 +76,12 @@ def _environment():
 
 
 def simulator(deck):
-    spice = Spice()
+    # ngspice reads the kit's .spiceinit from the working folder when it starts
     os.chdir(deck.parent)
+    spice = Spice()
     spice.command(f"source {deck.name}")
+    # the A nodes need tens of microseconds to reach VCM from a cold start
+    spice.command("optran 0 0 0 20n 60u 0")
     cache = {}
 
     def output(code, temp):
@@ -89,7 +92,7 @@ def simulator(deck):
             spice.command(f"option temp={temp}")
             spice.command("op")
             text = "".join(spice.log[-20:]).lower()
-            if "aborted" in text or "failed" in text:
+            if any(mark in text for mark in ("aborted", "could not be simulated", "transient op failed")):
                 raise SpiceError(f"operating point failed at code {code}, {temp} C")
             cache[code, temp] = spice.value("vmp#branch") - spice.value("vmn#branch")
             print(f"note: code {code} at {temp:g} C gives {cache[code, temp] * 1e9:.2f} nA out")
