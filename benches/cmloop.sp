@@ -31,7 +31,7 @@ Iia 0 ACM dc 0 ac 0
 .control
 * the nodes a reach VCM only after tens of microseconds from a cold start, so the
 * operating point comes from a long transient with no gmin or source stepping
-optran 0 0 0 20n 60u 0
+optran 0 0 0 100n 60u 0
 alter Vpo acmag=1
 alter Vpa acmag=0
 ac dec 20 1 3g

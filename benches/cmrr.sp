@@ -28,7 +28,7 @@ Iin 0 INN dc 0 ac 0
 .control
 * the nodes a reach VCM only after tens of microseconds from a cold start, so the
 * operating point comes from a long transient with no gmin or source stepping
-optran 0 0 0 20n 60u 0
+optran 0 0 0 100n 60u 0
 op
 * differential input 0.5 and -0.5, then common-mode input 1 and 1, around one operating point
 alter Iip acmag=0.5

@@ -39,7 +39,7 @@ Iin4 0 INN4 dc 0 ac 0
 .control
 * the nodes a reach VCM only after tens of microseconds from a cold start, so the
 * operating point comes from a long transient with no gmin or source stepping
-optran 0 0 0 20n 60u 0
+optran 0 0 0 100n 60u 0
 * double injection, differential: voltage run, then current run
 alter Vpp1 acmag=1
 alter Vpn1 acmag=1

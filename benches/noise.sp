@@ -21,7 +21,7 @@ Xln OUTN VCM 0 adc_load
 .control
 * the nodes a reach VCM only after tens of microseconds from a cold start, so the
 * operating point comes from a long transient with no gmin or source stepping
-optran 0 0 0 20n 60u 0
+optran 0 0 0 100n 60u 0
 noise v(OUTP, OUTN) Ipd dec 20 100 100k
 setplot noise2
 * referred to the photocurrent by ngspice; the differential input i(INP) - i(INN) is twice that

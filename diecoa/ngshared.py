@@ -37,6 +37,9 @@ class Spice:
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         printer, status, leave, running = self._callbacks
         self.lib.ngSpice_Init(printer, status, leave, None, None, running, None)
 
@@ -62,3 +65,19 @@ class Spice:
         if not info or not info.contents.realdata or info.contents.length < 1:
             raise SpiceError(f"no vector {name}")
         return info.contents.realdata[info.contents.length - 1]
+
+    def node_voltages(self):
+        """Every node voltage of the current plot, by name."""
+        plot = self.lib.ngSpice_CurPlot()
+        names = self.lib.ngSpice_AllVecs(plot)
+        voltages = {}
+        index = 0
+        while names[index]:
+            name = names[index].decode()
+            index += 1
+            if "#" in name or name.startswith(("i(", "@")) or name in ("v-sweep", "time", "frequency"):
+                continue
+            voltages[name] = self.value(f"{plot.decode()}.{name}")
+        if not voltages:
+            raise SpiceError("the plot holds no node voltages")
+        return voltages

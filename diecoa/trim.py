@@ -75,26 +75,42 @@ def _environment():
     return header, netlist, folder
 
 
+def _measure(spice, code, temp):
+    spice.command(f"alterparam code={code}")
+    spice.command("reset")
+    spice.command(f"option temp={temp}")
+    spice.command("op")
+    text = "".join(spice.log[-20:]).lower()
+    if any(mark in text for mark in ("aborted", "could not be simulated", "transient op failed")):
+        raise SpiceError(f"operating point failed at code {code}, {temp} C")
+    return spice.value("vmp#branch") - spice.value("vmn#branch")
+
+
 def simulator(deck):
     # ngspice reads the kit's .spiceinit from the working folder when it starts
     os.chdir(deck.parent)
     spice = Spice()
+    spice.command("set num_threads=1")
     spice.command(f"source {deck.name}")
-    # the A nodes need tens of microseconds to reach VCM from a cold start
-    spice.command("optran 0 0 0 20n 60u 0")
-    cache = {}
+
+    # The A nodes need tens of microseconds to reach VCM from a cold start, so the first operating
+    # point comes from a long transient. Its node voltages then seed every later one as nodesets.
+    spice.command("optran 0 0 0 100n 60u 0")
+    first = _measure(spice, 32, TRIM_TEMP)
+    seeds = deck.with_name("nodeset.inc")
+    seeds.write_text("".join(f".nodeset v({name})={value:.6g}\n" for name, value in spice.node_voltages().items()))
+    seeded = deck.with_name("trim_seeded.sp")
+    lines = deck.read_text().splitlines()
+    seeded.write_text("\n".join(lines[:-1] + [f".include {seeds.name}", lines[-1], ""]))
+    spice.command(f"source {seeded.name}")
+    cache = {(32, TRIM_TEMP): _measure(spice, 32, TRIM_TEMP)}
+    # the same sample must come back after loading the seeded deck
+    if abs(cache[32, TRIM_TEMP] - first) > 1e-9 + 1e-3 * abs(first):
+        raise SpiceError(f"the seeded deck gives {cache[32, TRIM_TEMP]:.4g} A at code 32, the first run {first:.4g} A")
 
     def output(code, temp):
         if (code, temp) not in cache:
-            # alterparam keeps the sample's mismatch; reset before the new operating point
-            spice.command(f"alterparam code={code}")
-            spice.command("reset")
-            spice.command(f"option temp={temp}")
-            spice.command("op")
-            text = "".join(spice.log[-20:]).lower()
-            if any(mark in text for mark in ("aborted", "could not be simulated", "transient op failed")):
-                raise SpiceError(f"operating point failed at code {code}, {temp} C")
-            cache[code, temp] = spice.value("vmp#branch") - spice.value("vmn#branch")
+            cache[code, temp] = _measure(spice, code, temp)
             print(f"note: code {code} at {temp:g} C gives {cache[code, temp] * 1e9:.2f} nA out")
         return cache[code, temp]
 

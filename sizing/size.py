@@ -15,6 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID_UM = 0.01
+MIN_WIDTH_UM = 0.3
 
 
 def load_table(path):
@@ -58,8 +59,9 @@ def size_row(row, tables):
     if length not in table:
         raise ValueError(f"{row['device']}: l = {length} um is not a table length {sorted(table)}")
     density = current_density(table[length], float(row["gmid"]))
-    width = float(row["id_ua"]) * 1e-6 / density
-    return max(round(round(width / GRID_UM) * GRID_UM, 2), 0.3), length
+    width = round(round(float(row["id_ua"]) * 1e-6 / density / GRID_UM) * GRID_UM, 2)
+    # the kit's narrowest device; such a row runs at a lower gm/ID than it asks for
+    return max(width, MIN_WIDTH_UM), length
 
 
 def read_block(block, tables, folder=ROOT / "sizing"):
@@ -99,8 +101,9 @@ def main():
     print(f"{'block':<13} {'device':<10} {'type':<4} {'id_ua':>7} {'gm/ID':>6} {'w_um':>7} {'l_um':>6} {'ng':>3}")
     for block, rows in blocks.items():
         for row in rows:
+            note = "  at the minimum width" if row["gmid"] and row["w"] == MIN_WIDTH_UM else ""
             print(f"{block:<13} {row['device']:<10} {row['type']:<4} {row['id_ua'] or '-':>7} "
-                  f"{row['gmid'] or '-':>6} {row['w']:>7.2f} {row['l']:>6.2f} {row['ng']:>3}")
+                  f"{row['gmid'] or '-':>6} {row['w']:>7.2f} {row['l']:>6.2f} {row['ng']:>3}{note}")
 
 
 if __name__ == "__main__":
