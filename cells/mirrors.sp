@@ -76,12 +76,12 @@ XMXN4 YN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; yn mirror off
 * node a capacitors
 * Three plates a node, because the kit limits one plate to 5625 um2. A smaller node capacitance
 * left the unity-gain loop under 10 dB of gain margin at fast_hot.
-XCA1 AP VSS cap_cmim w=72u l=72u ; 7.8 pF, with the fcs gm sets a 1.7 MHz crossover
-XCA2 AP VSS cap_cmim w=72u l=72u ; 7.8 pF
-XCA3 AP VSS cap_cmim w=72u l=72u ; 7.8 pF
-XCA4 AN VSS cap_cmim w=72u l=72u ; 7.8 pF
-XCA5 AN VSS cap_cmim w=72u l=72u ; 7.8 pF
-XCA6 AN VSS cap_cmim w=72u l=72u ; 7.8 pF
+XCA1 AP VSS cap_cmim w=70u l=70u ; 7.4 pF, with the fcs gm sets a 1.7 MHz crossover
+XCA2 AP VSS cap_cmim w=70u l=70u ; 7.4 pF
+XCA3 AP VSS cap_cmim w=70u l=70u ; 7.4 pF
+XCA4 AN VSS cap_cmim w=70u l=70u ; 7.4 pF
+XCA5 AN VSS cap_cmim w=70u l=70u ; 7.4 pF
+XCA6 AN VSS cap_cmim w=70u l=70u ; 7.4 pF
 
 * wire loads
 XCW1 XP VSS cparasitic c=30f ; input route from the input stage

@@ -100,7 +100,28 @@ bench or test that covers it. Figures quoted here come from the runs named in th
      - noise.in_rms_na (stretch row input_noise)
    * - S1
      - The planned pole table loses 20 + 14 + 7 + 5 = 46 deg at a 3 MHz crossover, which leaves 44 deg
-       where 50 deg is required.
+       where 50 deg is required, and blocks that only just meet 8 MHz and 12 MHz fail once assembled.
      - high
-     - See the results below.
-     - loop.pm_deg at every corner
+     - The assembled loop is measured, not budgeted. The input stage's regulated pole with 40 pF sits
+       near 9 MHz (input_stage at 42 uA), the mirror poles near 15 to 25 MHz, and the node-A capacitance
+       is 22.2 pF, which puts the unity-gain crossover near 1.7 MHz. The gain-4 loop then crosses
+       near 0.4 MHz, and the duty-cycled pulse settles in about 1.1 us at tt and fast_hot but in 2.07 us
+       at slow_cold, which stays on the pending list (see the design-failure notes).
+     - loop.pm_deg, loop.gm_db and pulse.settle_us at every corner
+   * - D1
+     - The input regulation needs 16 uA in each common-gate device for its pole with 40 pF, and the
+       bias lines need 2 uA each to wake in 0.3 us.
+     - medium
+     - The input stage takes 42 uA (within the 44 uA allowed) and the bias block about 20 uA with its
+       lines, so the total is about 145 uA at tt against the 125 uA budget and the 250 uA limit.
+     - pulse.idd_ua (row supply_current)
+   * - D2
+     - Charging 5 pF of trim-DAC unit gates from its 1 uA line takes about 3 us, and any pulse bench at
+       TRIM = 16 then settles only after 3.4 us.
+     - high
+     - The DAC keeps its gate charge through power-down behind switches, as the plan allows. Because a
+       held line is charged only by an earlier pulse, the pulse bench runs the plan's pulse twice (EN at
+       1 us and at 21 us) and judges the second, which is duty-cycled use; the first pulse after power-up
+       is printed as settle_first_us and gain_first. The hold time of the line between pulses is limited
+       by junction leakage and is not yet characterised.
+     - pulse.settle_us (row settling_time); pulse.settle_first_us printed

@@ -61,8 +61,8 @@ NMOS mirror in weak inversion
 
 Node-A capacitance
    With 17 pF a node the unity-gain loop crossed at 2.1 MHz and kept 8.9 dB of gain margin, short of
-   10 dB. Three plates of 7.8 pF a node bring the crossover to 1.6 to 1.8 MHz and the margin above 10 dB
-   at fast_hot.
+   10 dB, and with 21 pF it kept 9.8 dB at fast_hot. Three plates of 7.4 pF a node (22.2 pF) bring the
+   crossover to 1.7 MHz and the margin to 10.3 dB at fast_hot.
 
 Output stage
 ------------
@@ -108,3 +108,24 @@ Slow cold start of the A nodes
    on that ramp, in a state with the A nodes near 0.6 V, and the loop bench read 9 dB of loop gain. The
    AC benches now take their operating point from a 60 us transient. In use, the precharge of A+ and A-
    while EN is low avoids the ramp.
+
+Settling at slow_cold
+---------------------
+
+The duty-cycled pulse settles in about 1.1 us at tt and fast_hot but misses 2 us at slow_cold. The output
+rises as a first-order loop whose time constant is that of the gain-4 loop (crossover near 0.39 MHz,
+0.41 us), after about 0.15 us of wake-up, and 4.5 time constants are needed to come within 0.2 uA. The
+gain-4 loop crosses at a quarter of the unity-gain crossover, which the 10 dB gain-margin row at
+fast_hot holds near 1.7 MHz. Three attempts were run with `signoff sim signoff/diecoa.toml pulse --corner
+slow_cold`:
+
+1. Node-A capacitance of 3 x 7.8 pF a node: 2.19 us (and 10.8 dB of gain margin at fast_hot).
+2. The same with the input stage's hold capacitor left floating in power-down instead of precharged to
+   VDD: 2.23 us, so the hold node's recovery is not the cause.
+3. Node-A capacitance of 3 x 7.4 pF a node: 2.07 us (10.3 dB at fast_hot). This is the netlist as it
+   stands.
+
+A node-A capacitance of 3 x 7.0 pF would cross faster but left 9.8 dB at fast_hot. Meeting both rows
+needs the non-dominant poles higher (the regulated input pole with the photodiode, near 9 MHz, and the
+mirror poles near 15 to 25 MHz), so that the unity-gain loop can cross near 2 MHz with 10 dB of gain
+margin. The row stays on the pending list with its best figure.
