@@ -8,7 +8,7 @@ all: deps gmid cells
 deps: build/deps.stamp
 
 build/deps.stamp: requirements.txt
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	mkdir -p build && touch $@
 
 gmid: build/gmid/nmos.csv

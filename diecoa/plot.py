@@ -27,7 +27,7 @@ def main(argv=None):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("current (uA)")
     axis.grid(True, alpha=0.3)
-    axis.legend(loc="upper right", fontsize=8)
+    axis.legend(loc="center", fontsize=8)
     figure.tight_layout()
     figure.savefig(argv[1])
     print(f"plot: wrote {argv[1]}")

@@ -105,7 +105,7 @@ bench or test that covers it. Figures quoted here come from the runs named in th
      - The assembled loop is measured, not budgeted. The input stage's regulated pole with 40 pF sits
        near 9 MHz (input_stage at 42 uA), the mirror poles near 15 to 25 MHz, and the node-A capacitance
        is 22.2 pF, which puts the unity-gain crossover near 1.7 MHz. The gain-4 loop then crosses
-       near 0.4 MHz, and the duty-cycled pulse settles in about 1.1 us at tt and fast_hot but in 2.07 us
+       near 0.4 MHz, and the duty-cycled pulse settles in 1.61 us at tt and 0.92 us at fast_hot but in 2.07 us
        at slow_cold, which stays on the pending list (see the design-failure notes).
      - loop.pm_deg, loop.gm_db and pulse.settle_us at every corner
    * - D1

@@ -112,11 +112,11 @@ Slow cold start of the A nodes
 Settling at slow_cold
 ---------------------
 
-The duty-cycled pulse settles in about 1.1 us at tt and fast_hot but misses 2 us at slow_cold. The output
-rises as a first-order loop whose time constant is that of the gain-4 loop (crossover near 0.39 MHz,
-0.41 us), after about 0.15 us of wake-up, and 4.5 time constants are needed to come within 0.2 uA. The
-gain-4 loop crosses at a quarter of the unity-gain crossover, which the 10 dB gain-margin row at
-fast_hot holds near 1.7 MHz. Three attempts were run with `signoff sim signoff/diecoa.toml pulse --corner
+The duty-cycled pulse settles in 1.61 us at tt and 0.92 us at fast_hot but misses 2 us at slow_cold. At
+slow_cold the output's last approach follows the time constant of the gain-4 loop (crossover near
+0.39 MHz, 0.41 us), and the node-A differential voltage follows it too, so no slow internal node sets the
+tail; the wake-up before it is longest at that corner. The gain-4 loop crosses at a quarter of the
+unity-gain crossover, which the 10 dB gain-margin row at fast_hot holds near 1.7 MHz. Three attempts were run with `signoff sim signoff/diecoa.toml pulse --corner
 slow_cold`:
 
 1. Node-A capacitance of 3 x 7.8 pF a node: 2.19 us (and 10.8 dB of gain margin at fast_hot).

@@ -22,7 +22,32 @@ while EN is high, and its input offset current is trimmed by a 6-bit current DAC
 
 ## Results
 
-RESULTS_TABLE
+All figures are from `signoff run signoff/diecoa.toml`, run by `.ci/run` on a fresh clone of commit
+aefca7c, on the schematic netlists (no layout is extracted yet). Mismatch rows take 10 fixed seeds; the
+figure given is the worst sample. The pulse figures are those of the second pulse of the bench, which is
+duty-cycled use; the first pulse after power-up settles in 3.5 us at tt.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| closed-loop gain in the pulse (pulse.gain) | 3.92 to 4.08 | 4.008 | 4.025 | 3.978 |
+| gain error over mismatch (gain.error_pct) | at most 2% | 0.22% | 0.50% | 0.63% |
+| open-loop gain, unity-gain loop (loop.gain_db) | at least 55 dB | 98.3 dB | 98.2 dB | 97.5 dB |
+| phase margin, unity-gain loop (loop.pm_deg) | at least 50 deg | 65.8 deg | 66.7 deg | 64.3 deg |
+| gain margin, unity-gain loop (loop.gm_db) | at least 10 dB | 11.0 dB | 11.6 dB | 10.3 dB |
+| phase margin, gain-4 loop (loop.pm4_deg) | at least 50 deg | 83.3 deg | 83.5 deg | 82.9 deg |
+| common-mode loops, worst margin (cmloop.pm_deg) | at least 45 deg | 69.8 deg | 70.2 deg | 69.1 deg |
+| input regulation, worst margin (inloop.pm_deg) | at least 45 deg | 72.1 deg | 73.0 deg | 71.3 deg |
+| settling after EN to 1% (pulse.settle_us) | at most 2 us | 1.61 us | 2.07 us (unmet) | 0.92 us |
+| supply current (pulse.idd_ua) | at most 250 uA at tt | 143 uA | | |
+| power-down current (powerdown.idd_na) | at most 100 nA at fast_hot | | | 3.0 nA |
+| offset after trim (trim.offset_after_na) | at most 60 nA | 29.9 nA | 38.2 nA | 28.4 nA |
+| offset before trim (trim.offset_before_na) | reported | -106 to 156 nA | | |
+| input noise, 100 Hz to 100 kHz, .noise estimate (noise.in_rms_na) | at most 5 nA (stretch) | 1.15 nA | 1.06 nA | 1.26 nA |
+| CMRR (cmrr.cmrr_db) | at least 40 dB (stretch) | 52.4 dB | | |
+| model against transistors (model.bandwidth_error_pct) | at most 15% | not built | | |
+
+The settling row at slow_cold and the model row stand in signoff/pending with their reasons, as do the
+parts of the specification that are not built yet.
 
 ## Pins
 
@@ -61,7 +86,7 @@ failed stands in signoff/pending with its reason, which CI prints.
 
 | Folder | Holds |
 |---|---|
-| cells/ | one SPICE subcircuit a block, sizes with their reasons beside each device |
+| cells/ | one SPICE subcircuit a block, sizes with their reasons beside each device; the two regular arrays (feedback, trim_dac) are typed out by the scripts beside them |
 | benches/ | ngspice decks, the shared bench fixture and the trim circuit |
 | sizing/ | gm/ID table generator and the sizing script with one table a block |
 | diecoa/ | Python: the bench measurements, the production trim procedure and the plot |
