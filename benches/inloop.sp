@@ -28,7 +28,7 @@ Igaten 0 xdut.gaten dc 0 ac 0
 .control
 set num_threads=1
 
-* The loop closes inside the cell, so it is not cut. Each case runs twice, with current injected
+* the loop closes inside the cell, so it is not cut. Each case runs twice, with current injected
 * first at the inputs and then at the common-gate gates, and T = -(g1/v1)(v2/g2) is the loop gain
 * at the gates with their loading kept. The DC loop gain is above 30 dB, so T always crosses unity.
 

@@ -11,7 +11,7 @@ XMPR NREF ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; reference gate held low in p
 XCK IREF VSS cap_cmim w=8.5u l=8.5u ; charged to VDD in power-down, lifts NREF at wake-up
 
 * reference diode
-* Five self-cascode units share the 5 uA. Four of them are switched in only when the wake-up
+* five self-cascode units share the 5 uA. Four of them are switched in only when the wake-up
 * timer expires, so every line runs at five times its current while the receiving diodes charge.
 XMRBA REF_MID_A NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; 1 uA unit, sets the mirror ratio
 XMRTA NREF NREF REF_MID_A VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; self-cascode top, wide so the bottom sits in triode

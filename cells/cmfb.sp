@@ -19,7 +19,7 @@ XML2 OCM OTA_MIRROR VDD VDD sg13_hv_pmos w=2.73u l=2u ng=1 ; 1 uA load
 XMOP OCM EN VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ; OCM high in power-down turns the top sources off
 
 * node a common-mode amplifier
-* Both pairs feed a current into the ACM diode, so the loop keeps a single integrator (the node A
+* both pairs feed a current into the ACM diode, so the loop keeps a single integrator (the node A
 * capacitance) and the amplifier adds no low pole of its own.
 XMTA TAIL_A PBIAS VDD VDD sg13_hv_pmos w=4.53u l=1u ng=1 ; 3.5 uA tail
 XMTB TAIL_B PBIAS VDD VDD sg13_hv_pmos w=4.53u l=1u ng=1 ; 3.5 uA tail

@@ -1,6 +1,6 @@
 .subckt mirrors XP XN AP AN ACM PB1 NB2 EN ENB VDD VSS
 * xp mirror
-* Source degeneration keeps the matched units small, so the xp and yp poles stay near 20 MHz.
+* source degeneration keeps the matched units small, so the xp and yp poles stay near 20 MHz.
 XRP1A VDD SP1A VSS rppd w=1u l=240u ; degeneration, about 0.3 V at 5 uA
 XRP1B VDD SP1B VSS rppd w=1u l=240u ; degeneration
 XRP1C VDD SP1C VSS rppd w=1u l=240u ; degeneration
@@ -74,7 +74,7 @@ XMXN3 YP ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; yp mirror off
 XMXN4 YN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; yn mirror off
 
 * node a capacitors
-* Three plates a node, because the kit limits one plate to 5625 um2. A smaller node capacitance
+* three plates a node, because the kit limits one plate to 5625 um2. A smaller node capacitance
 * left the unity-gain loop under 10 dB of gain margin at fast_hot.
 XCA1 AP VSS cap_cmim w=70u l=70u ; 7.4 pF, with the fcs gm sets a 1.7 MHz crossover
 XCA2 AP VSS cap_cmim w=70u l=70u ; 7.4 pF

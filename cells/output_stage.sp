@@ -1,6 +1,6 @@
 .subckt output_stage AP AN OUTP OUTN FBP FBN OCM PB2 NB3 EN ENB VDD VSS
 * top sources
-* The line diode carries one eighth of the source width and eight times its resistor.
+* the line diode carries one eighth of the source width and eight times its resistor.
 XRPD VDD SPD VSS rppd w=0.5u l=240u ; replica degeneration, 125 kohm
 XMPD PB2 PB2 SPD VDD sg13_hv_pmos w=4.52u l=1u ng=1 ; line diode, 2 uA at gm/ID 10
 XRT1 VDD ST1 VSS rppd w=2u l=120u ; degeneration, 0.25 V at 16 uA, wide for matching
@@ -11,7 +11,7 @@ XMO1 TP OCM VDD VDD sg13_hv_pmos w=10.94u l=2u ng=2 ; 4 uA under the output comm
 XMO2 TN OCM VDD VDD sg13_hv_pmos w=10.94u l=2u ng=2 ; 4 uA under the output common-mode loop
 
 * fcs_p inverters
-* Each inverter pmos pair sits in its own well on the top node, which keeps the top source
+* each inverter pmos pair sits in its own well on the top node, which keeps the top source
 * saturated at 3.0 V and -20 C.
 XMIP1 OUTP AN TP TP sg13_hv_pmos w=10.86u l=0.5u ng=2 ; 10 uA at gm/ID 10, drives outp
 XMIN1 OUTP AN BP VSS sg13_hv_nmos w=3.95u l=0.5u ng=1 ; 10 uA at gm/ID 12, drives outp
