@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading and hand calculation, and a second set
 of cases was read against the plan later. Each row gives the failing case, its severity, the fix and the
-bench or test that covers it. Figures quoted here come from the runs named in the datasheet.
+bench or test that covers it. Figures quoted here come from the fresh-clone `.ci/run` of commit
+aefca7c (`signoff run signoff/diecoa.toml`).
 
 .. list-table::
    :header-rows: 1

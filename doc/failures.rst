@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each note records a design that failed in simulation, its cause and the fix that stands in the netlists.
-They were met while the first cut of every block was brought up at the three corners.
+They were met while the first cut of every block was brought up at the three corners. The figures of the
+block notes come from block test runs outside the project's benches, with ideal stand-ins around the
+block; those of the loop, operating-point and settling notes come from `signoff sim
+signoff/diecoa.toml BENCH --corner CORNER` on the netlists of the time.
 
 Input stage
 -----------
