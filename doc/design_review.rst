@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and hand calculation, and a second set
 of cases was read against the plan later. Each row gives the failing case, its severity, the fix and the
 bench or test that covers it. Figures quoted here come from the fresh-clone `.ci/run` of commit
-aefca7c (`signoff run signoff/diecoa.toml`).
+aefca7c (`signoff run signoff/diecoa.toml`), except where a row says that a figure is a hand calculation
+or comes from a block run outside the project's benches.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +105,8 @@ aefca7c (`signoff run signoff/diecoa.toml`).
        where 50 deg is required, and blocks that only just meet 8 MHz and 12 MHz fail once assembled.
      - high
      - The assembled loop is measured, not budgeted. The input stage's regulated pole with 40 pF sits
-       near 9 MHz (input_stage at 42 uA), the mirror poles near 15 to 25 MHz, and the node-A capacitance
+       near 9 MHz (input_stage at 42 uA; inloop.input_pole_mhz reads 8.5 to 10 MHz), the mirror poles near 15 to
+       25 MHz (block runs of the mirrors with ideal stand-ins), and the node-A capacitance
        is 22.2 pF, which puts the unity-gain crossover near 1.7 MHz. The gain-4 loop then crosses
        near 0.4 MHz, and the duty-cycled pulse settles in 1.61 us at tt and 0.92 us at fast_hot but in 2.07 us
        at slow_cold, which stays on the pending list (see the design-failure notes).
@@ -114,11 +116,12 @@ aefca7c (`signoff run signoff/diecoa.toml`).
        bias lines need 2 uA each to wake in 0.3 us.
      - medium
      - The input stage takes 42 uA (within the 44 uA allowed) and the bias block about 20 uA with its
-       lines, so the total is about 145 uA at tt against the 125 uA budget and the 250 uA limit.
+       lines, so the total is 143 uA at tt (pulse.idd_ua) against the 125 uA budget and the 250 uA limit.
      - pulse.idd_ua (row supply_current)
    * - D2
-     - Charging 5 pF of trim-DAC unit gates from its 1 uA line takes about 3 us, and any pulse bench at
-       TRIM = 16 then settles only after 3.4 us.
+     - Charging 5 pF of trim-DAC unit gates from its 1 uA line takes about 3 us (block run of the DAC),
+       and the pulse bench at TRIM = 16 then settled only after 3.4 us at tt (`signoff sim`, DAC without
+       the hold).
      - high
      - The DAC keeps its gate charge through power-down behind switches, as the plan allows. Because a
        held line is charged only by an earlier pulse, the pulse bench runs the plan's pulse twice (EN at

@@ -119,8 +119,10 @@ The duty-cycled pulse settles in 1.61 us at tt and 0.92 us at fast_hot but misse
 slow_cold the output's last approach follows the time constant of the gain-4 loop (crossover near
 0.39 MHz, 0.41 us), and the node-A differential voltage follows it too, so no slow internal node sets the
 tail; the wake-up before it is longest at that corner. The gain-4 loop crosses at a quarter of the
-unity-gain crossover, which the 10 dB gain-margin row at fast_hot holds near 1.7 MHz. Three attempts were run with `signoff sim signoff/diecoa.toml pulse --corner
-slow_cold`:
+unity-gain crossover, which the 10 dB gain-margin row at fast_hot holds near 1.7 MHz. The first attempt's figure comes from a whole `signoff run
+signoff/diecoa.toml`, the two others from `signoff sim signoff/diecoa.toml pulse --corner slow_cold` on a
+copy of the project with the change applied, and the third is confirmed by the fresh-clone `.ci/run` of
+commit aefca7c:
 
 1. Node-A capacitance of 3 x 7.8 pF a node: 2.19 us (and 10.8 dB of gain margin at fast_hot).
 2. The same with the input stage's hold capacitor left floating in power-down instead of precharged to
@@ -132,3 +134,22 @@ A node-A capacitance of 3 x 7.0 pF would cross faster but left 9.8 dB at fast_ho
 needs the non-dominant poles higher (the regulated input pole with the photodiode, near 9 MHz, and the
 mirror poles near 15 to 25 MHz), so that the unity-gain loop can cross near 2 MHz with 10 dB of gain
 margin. The row stays on the pending list with its best figure.
+
+Benches
+-------
+
+DC sweep of the gain bench
+   A DC sweep from -2.4 uA to +2.6 uA of photocurrent failed to converge at its second point, and its
+   first operating point needed ngspice's transient fallback. The gain bench is now a transient from
+   power-down with two held input levels, and its figures are the means over the last 0.5 us of each.
+
+Open-loop CMRR bench
+   With the loop opened by 1 TH inductors and 1 TF capacitors, the transient operating point could not
+   settle (the loop stays open through the whole transient) and the runs did not finish in 25 minutes.
+   The bench now closes the unity-gain loop and takes the ratio of the differential and common-mode
+   responses, which share the same 1 + T.
+
+Trim search run time
+   Each operating point of the search came from a 60 us transient, about 2 minutes under load. The
+   search now seeds every later operating point from the node voltages of the first one, and checks
+   that the reloaded deck gives the same output at code 32, so the sample's mismatch is unchanged.
