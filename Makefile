@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PULSE_RUN = build/signoff/diecoa.sim.pulse/spec/pulse/tt
 
-.PHONY: all deps gmid cells sizes test pulse signoff clean
+.PHONY: all deps gmid cells sizes test pulse signoff crossings clean
 
 all: deps gmid cells
 
@@ -33,6 +33,9 @@ pulse: all
 
 signoff: all
 	signoff run signoff/diecoa.toml
+
+crossings: all
+	$(PYTHON) -m diecoa.crossings
 
 clean:
 	rm -rf build

@@ -26,10 +26,14 @@ Iip 0 INP dc 0 ac 0
 Iin 0 INN dc 0 ac 0
 
 .control
-* the nodes a reach VCM only after tens of microseconds from a cold start, so the
-* operating point comes from a long transient with no gmin or source stepping
+* the nodes a reach VCM only after tens of microseconds from a cold start, and a direct operating
+* point fails even with every signal node set to VCM, so the operating point comes from a long
+* transient; the levels it reached are printed for comparison with the pulse bench
 optran 0 0 0 100n 60u 0
 op
+let acm_mv = 1e3 * ((v(xu.ap) + v(xu.an)) / 2 - v(VCM))
+let ocm_mv = 1e3 * ((v(OUTP) + v(OUTN)) / 2 - v(VCM))
+print acm_mv ocm_mv
 * differential input 0.5 and -0.5, then common-mode input 1 and 1, around one operating point
 alter Iip acmag=0.5
 alter Iin acmag=0.5

@@ -37,9 +37,16 @@ Iip4 0 INP4 dc 0 ac 0
 Iin4 0 INN4 dc 0 ac 0
 
 .control
-* the nodes a reach VCM only after tens of microseconds from a cold start, so the
-* operating point comes from a long transient with no gmin or source stepping
+* the nodes a reach VCM only after tens of microseconds from a cold start, and a direct operating
+* point fails even with every signal node set to VCM, so the operating point comes from a long
+* transient; the levels it reached are printed for comparison with the pulse bench
 optran 0 0 0 100n 60u 0
+op
+let acm1_mv = 1e3 * ((v(xu.ap) + v(xu.an)) / 2 - v(VCM))
+let ocm1_mv = 1e3 * ((v(OUTP1) + v(OUTN1)) / 2 - v(VCM))
+let acm4_mv = 1e3 * ((v(xg.ap) + v(xg.an)) / 2 - v(VCM))
+let ocm4_mv = 1e3 * ((v(OUTP4) + v(OUTN4)) / 2 - v(VCM))
+print acm1_mv ocm1_mv acm4_mv ocm4_mv
 * double injection, differential: voltage run, then current run
 alter Vpp1 acmag=1
 alter Vpn1 acmag=1

@@ -19,9 +19,14 @@ Xlp OUTP VCM 0 adc_load
 Xln OUTN VCM 0 adc_load
 
 .control
-* the nodes a reach VCM only after tens of microseconds from a cold start, so the
-* operating point comes from a long transient with no gmin or source stepping
+* the nodes a reach VCM only after tens of microseconds from a cold start, and a direct operating
+* point fails even with every signal node set to VCM, so the operating point comes from a long
+* transient; the levels it reached are printed for comparison with the pulse bench
 optran 0 0 0 100n 60u 0
+op
+let acm_mv = 1e3 * ((v(xdut.xcoa.ap) + v(xdut.xcoa.an)) / 2 - v(VCM))
+let ocm_mv = 1e3 * ((v(OUTP) + v(OUTN)) / 2 - v(VCM))
+print acm_mv ocm_mv
 noise v(OUTP, OUTN) Ipd dec 20 100 100k
 setplot noise2
 * referred to the photocurrent by ngspice; the differential input i(INP) - i(INN) is twice that

@@ -1,5 +1,6 @@
 * production tester: inputs open, outputs into the adc loads, code set by alterparam
 .param code=32
+.param added=0
 Vdd VDD 0 {vdd}
 Vcm VCMS 0 {vdd/2}
 Rcm VCMS VCM 1k
@@ -8,6 +9,8 @@ Viref IREFS IREF 0
 Ven ENS 0 {vdd}
 Ren ENS EN 1k
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive code={code}
+* added offset for the far-code case, off in the production run
+Iadd INN INP {added}
 Xdut INP INN OUTP OUTN VCM IREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 diecoa
 Vmp OUTP LP 0
 Vmn OUTN LN 0

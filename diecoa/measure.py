@@ -41,28 +41,65 @@ def mean_between(x, y, start, stop):
     return area / (stop - start)
 
 
-def settling_time(x, y, start, reference, band):
-    """Time from start until y stays within band of its value at reference."""
+def settling_time(x, y, start, stop, band, final=None, must_leave=True):
+    """Time from start until y stays within band of final up to stop.
+
+    final defaults to y at stop. A record that stays inside the band from start on
+    raises, unless must_leave is False (a bias line already at its level), because a
+    pulse that never left the band has not been seen to settle. A record still
+    outside the band at stop reads stop - start.
+    """
     _check_series(x, y)
     if band <= 0:
         raise MeasureError("the band must be positive")
-    if not x[0] <= start < reference <= x[-1]:
-        raise MeasureError(f"start {start:g} and reference {reference:g} do not fit the record")
-    final = value_at(x, y, reference)
+    if not x[0] <= start < stop <= x[-1]:
+        raise MeasureError(f"start {start:g} and stop {stop:g} do not fit the record")
+    if final is None:
+        final = value_at(x, y, stop)
     last_outside = None
+    if abs(value_at(x, y, start) - final) > band:
+        last_outside = start
     for index in range(len(x) - 1):
         x0, x1 = x[index], x[index + 1]
-        if x1 <= start or x0 >= reference:
+        if x1 <= start or x0 >= stop:
             continue
         e0, e1 = abs(y[index] - final) - band, abs(y[index + 1] - final) - band
         if e1 > 0:
-            last_outside = min(x1, reference)
+            last_outside = min(x1, stop)
         elif e0 > 0:
             # leaves the band's outside between x0 and x1
-            last_outside = x0 + (x1 - x0) * e0 / (e0 - e1)
+            last_outside = max(x0 + (x1 - x0) * e0 / (e0 - e1), start)
     if last_outside is None:
+        if must_leave:
+            raise MeasureError(f"the record never leaves the band of {band:g} around {final:g} after {start:g}")
         return 0.0
     return max(last_outside - start, 0.0)
+
+
+def compression_point(levels, loss):
+    """Output at which the chord gain from the first level falls by loss below the small-signal gain.
+
+    levels are (input, output) pairs in rising input; the small-signal gain is the
+    slope of the first two. The point is interpolated in output between levels.
+    """
+    if len(levels) < 3:
+        raise MeasureError("the compression needs at least three levels")
+    (in0, out0), (in1, out1) = levels[0], levels[1]
+    if in1 == in0:
+        raise MeasureError("the first two levels have equal inputs")
+    small = (out1 - out0) / (in1 - in0)
+    if small == 0:
+        raise MeasureError("the small-signal gain is zero")
+    previous_ratio, previous_out = 1.0, out1
+    for level_in, level_out in levels[2:]:
+        if level_in <= in0:
+            raise MeasureError("the levels do not rise")
+        ratio = (level_out - out0) / (level_in - in0) / small
+        if ratio < 1 - loss:
+            share = (previous_ratio - (1 - loss)) / (previous_ratio - ratio)
+            return previous_out + share * (level_out - previous_out)
+        previous_ratio, previous_out = ratio, level_out
+    raise MeasureError(f"the gain never falls {loss:.0%} below its small-signal value over the levels")
 
 
 def pulse_gain(time, out, step, high=(8.5e-6, 9e-6), low=(12.5e-6, 13e-6)):

@@ -4,13 +4,32 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import (double_injection, loop_margins, mean_between, pulse_gain, ratio_db, settling_time, slope_error,
-                      value_at)
+from .measure import (compression_point, double_injection, loop_margins, mean_between, pulse_gain, ratio_db,
+                      settling_time, slope_error, value_at)
 from .waves import MeasureError, column, read_table
 
 STEP = 5e-6
 SETTLE_BAND = 0.2e-6
 GAIN_WINDOWS = ((4.5e-6, 5e-6), (9.5e-6, 10e-6))
+NOMINAL_GAIN = 4.0
+PULSE_WINDOW = 8e-6
+REFERENCE_ENABLE = 30e-6
+REFERENCE_WINDOW = 1e-6
+LINE_BAND = 0.01
+# startup bench: code 31 adds -20 nA to the differential input
+STARTUP_DAC = -20e-9
+STARTUP_ACM_BAND = 10e-3
+# overload bench: staircase levels end at 6, 8, ... 32 us and the last at 36 us
+STAIR_START = 6e-6
+STAIR_STEP = 2e-6
+STAIR_LEVELS = 14
+STAIR_LAST_END = 36e-6
+STAIR_WINDOW = 0.3e-6
+LINEAR_LOSS = 0.01
+NOMINAL_INPUT = 5.2e-6
+OVERLOAD_END = 47e-6
+RECOVERY_WINDOW = 8e-6
+RECOVERY_BAND = 0.01
 
 
 def _table(folder, name):
@@ -18,38 +37,123 @@ def _table(folder, name):
     return read_table(path), path
 
 
-def _enable_rises(time, enable):
+def _enable_edges(time, enable):
     half = max(enable) / 2
-    rises = []
+    rises, falls = [], []
     for index in range(len(time) - 1):
-        if enable[index] < half <= enable[index + 1]:
-            share = (half - enable[index]) / (enable[index + 1] - enable[index])
-            rises.append(time[index] + share * (time[index + 1] - time[index]))
-    if not rises:
-        raise MeasureError("EN never rises")
-    return rises
+        low, high = enable[index], enable[index + 1]
+        if (low < half) == (high < half):
+            continue
+        share = (half - low) / (high - low)
+        edge = time[index] + share * (time[index + 1] - time[index])
+        (rises if high >= half else falls).append(edge)
+    return rises, falls
 
 
-def _one_pulse(time, out, idd, start):
+def _one_pulse(time, out, idd, start, final):
     # windows as for a pulse whose EN and step rise at 1 us: the step ends at 9 us, EN at 13 us
     shift = start - 1e-6
     return {
         "gain": pulse_gain(time, out, STEP, (8.5e-6 + shift, 9e-6 + shift), (12.5e-6 + shift, 13e-6 + shift)),
-        "settle_us": settling_time(time, out, start, 9e-6 + shift, SETTLE_BAND) * 1e6,
+        "settle_us": settling_time(time, out, start, 9e-6 + shift, SETTLE_BAND, final=final) * 1e6,
         "idd_ua": mean_between(time, idd, 8e-6 + shift, 9e-6 + shift) * 1e6,
     }
 
 
+def _lines(table, path, vdd):
+    """Bias lines as distances from their rails: nline_ columns from VSS, pline_ columns from VDD."""
+    lines = {}
+    for name, values in table.items():
+        if name.startswith("nline_"):
+            lines[name[6:]] = values
+        elif name.startswith("pline_"):
+            lines[name[6:]] = [supply - value for supply, value in zip(vdd, values)]
+    if not lines:
+        raise MeasureError(f"{path}: no bias line columns")
+    return lines
+
+
 def pulse(folder):
-    """Figures of the last pulse, and the gain and settling of the first one after power-up."""
+    """Both pulses judged against the output settled through the long enable at the same photocurrent."""
     table, path = _table(folder, "pulse.txt")
     time = column(table, "time", path)
     out = column(table, "dout", path)
     idd = column(table, "idd", path)
-    rises = _enable_rises(time, column(table, "en", path))
-    last = _one_pulse(time, out, idd, rises[-1])
-    first = _one_pulse(time, out, idd, rises[0])
-    return {**last, "gain_first": first["gain"], "settle_first_us": first["settle_us"]}
+    vdd = column(table, "vdd", path)
+    rises, falls = _enable_edges(time, column(table, "en", path))
+    if len(rises) != 3 or len(falls) != 2:
+        raise MeasureError(f"{path}: EN rises {len(rises)} and falls {len(falls)} times, the bench has 3 and 2")
+    end = time[-1]
+    if end - rises[2] < REFERENCE_ENABLE:
+        raise MeasureError(f"{path}: the long enable lasts {(end - rises[2]) * 1e6:.1f} us")
+    final = mean_between(time, out, end - REFERENCE_WINDOW, end)
+    drift = final - mean_between(time, out, end - 10e-6 - REFERENCE_WINDOW, end - 10e-6)
+    first = _one_pulse(time, out, idd, rises[0], final)
+    repeat = _one_pulse(time, out, idd, rises[1], final)
+
+    lines = _lines(table, path, vdd)
+    levels = {name: mean_between(time, values, end - REFERENCE_WINDOW, end) for name, values in lines.items()}
+    wake = {}
+    for name, values in lines.items():
+        band = LINE_BAND * abs(levels[name])
+        wake[name] = max(settling_time(time, values, rise, rise + PULSE_WINDOW, band, final=levels[name],
+                                       must_leave=False)
+                         for rise in rises[:2])
+    slowest = max(wake, key=wake.get)
+
+    worse_gain = max((first["gain"], repeat["gain"]), key=lambda value: abs(value - NOMINAL_GAIN))
+    settle_us = max(first["settle_us"], repeat["settle_us"])
+    supply = mean_between(time, vdd, end - REFERENCE_WINDOW, end)
+    print(f"note: slowest bias line {slowest}; the reference output drifted {drift * 1e9:.1f} nA over its last 10 us")
+    return {"gain": worse_gain, "settle_us": settle_us, "idd_ua": repeat["idd_ua"],
+            "gain_first": first["gain"], "gain_repeat": repeat["gain"],
+            "settle_first_us": first["settle_us"], "settle_repeat_us": repeat["settle_us"],
+            "bias_wake_us": wake[slowest] * 1e6, "energy_nj": supply * repeat["idd_ua"] * settle_us * 1e-3,
+            "reference_ua": final * 1e6, "reference_drift_na": drift * 1e9,
+            "acm_mv": mean_between(time, column(table, "acm", path), end - REFERENCE_WINDOW, end) * 1e3,
+            "ocm_mv": mean_between(time, column(table, "ocm", path), end - REFERENCE_WINDOW, end) * 1e3}
+
+
+def startup(folder):
+    """Time for the output to reach four times the input, and for the node-A common mode to reach VCM."""
+    table, path = _table(folder, "startup.txt")
+    time = column(table, "time", path)
+    out = column(table, "dout", path)
+    target = NOMINAL_GAIN * (column(table, "din", path)[-1] + STARTUP_DAC)
+    acm = column(table, "acm", path)
+    end = time[-1]
+    if abs(out[-1] - target) > SETTLE_BAND:
+        raise MeasureError(f"{path}: the output ends at {out[-1] * 1e6:.3f} uA, not within "
+                           f"{SETTLE_BAND * 1e6:.1f} uA of {target * 1e6:.3f} uA: the amplifier did not start")
+    if abs(acm[-1]) > STARTUP_ACM_BAND:
+        raise MeasureError(f"{path}: the node-A common mode ends {acm[-1] * 1e3:.1f} mV from VCM")
+    return {"out_us": settling_time(time, out, time[0], end, SETTLE_BAND, final=target) * 1e6,
+            "acm_us": settling_time(time, acm, time[0], end, STARTUP_ACM_BAND, final=0.0) * 1e6,
+            "target_ua": target * 1e6}
+
+
+def overload(folder):
+    """Output at 1% compression of the staircase, and recovery after an input of four nominal steps."""
+    table, path = _table(folder, "overload.txt")
+    time = column(table, "time", path)
+    out = column(table, "dout", path)
+    din = column(table, "din", path)
+    ends = [STAIR_START + STAIR_STEP * index for index in range(STAIR_LEVELS)] + [STAIR_LAST_END]
+    levels = [(mean_between(time, din, end - STAIR_WINDOW, end), mean_between(time, out, end - STAIR_WINDOW, end))
+              for end in ends]
+    compression = compression_point(levels, LINEAR_LOSS)
+    nominal = [level for level in levels if abs(level[0] - NOMINAL_INPUT) < 0.1 * STEP]
+    if len(nominal) != 1:
+        raise MeasureError(f"{path}: the staircase has no single level at {NOMINAL_INPUT * 1e6:.1f} uA")
+    final = nominal[0][1]
+    recovery = settling_time(time, out, OVERLOAD_END, OVERLOAD_END + RECOVERY_WINDOW, abs(final) * RECOVERY_BAND,
+                             final=final, must_leave=False)
+    if recovery >= RECOVERY_WINDOW:
+        print(f"note: the output had not returned within 1% by the end of the pulse, "
+              f"{RECOVERY_WINDOW * 1e6:.0f} us after the overload")
+    overloaded = mean_between(time, out, OVERLOAD_END - STAIR_WINDOW, OVERLOAD_END)
+    return {"linear_range_ua": compression * 1e6, "small_signal_gain": (levels[1][1] - levels[0][1]) /
+            (levels[1][0] - levels[0][0]), "recovery_us": recovery * 1e6, "overload_out_ua": overloaded * 1e6}
 
 
 def gain(folder):
@@ -109,7 +213,7 @@ def powerdown(folder):
     return {"idd_na": mean_between(time, column(table, "idd", path), time[-1] - 5e-6, time[-1]) * 1e9}
 
 
-BENCHES = {"pulse": pulse, "powerdown": powerdown, "gain": gain, "loop": loop, "cmloop": cmloop, "cmrr": cmrr}
+BENCHES = {"pulse": pulse, "startup": startup, "overload": overload, "powerdown": powerdown, "gain": gain, "loop": loop, "cmloop": cmloop, "cmrr": cmrr}
 
 
 def main(argv=None):

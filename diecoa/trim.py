@@ -17,6 +17,8 @@ BITS = 6
 TRIM_TEMP = 27.0
 CHECK_TEMPS = (-20.0, 27.0, 85.0)
 NOMINAL_GAIN = 4.0
+# a part whose own offset sits far from mid-code: 1 uA of differential input added by the bench
+FAR_OFFSET = 1e-6
 
 
 class TrimError(Exception):
@@ -43,11 +45,21 @@ def search(output, bits=BITS):
 
 
 def procedure(output):
-    """output(code, temp) gives the differential output current; returns the figures."""
-    code = search(lambda trial: output(trial, TRIM_TEMP))
-    before = (output(31, TRIM_TEMP) + output(32, TRIM_TEMP)) / 2 / NOMINAL_GAIN
-    after = max(abs(output(code, temp)) / NOMINAL_GAIN for temp in CHECK_TEMPS)
-    return {"code": code, "offset_before_na": before * 1e9, "offset_after_na": after * 1e9}
+    """output(code, temp, added) gives the differential output current; returns the figures.
+
+    added is a differential input current that the bench adds to the part's own
+    offset. The part is trimmed and checked as it is, then again with FAR_OFFSET
+    added, which moves the code far from mid-scale.
+    """
+    figures = {}
+    for prefix, added in (("", 0.0), ("far_", FAR_OFFSET)):
+        code = search(lambda trial: output(trial, TRIM_TEMP, added))
+        after = max(abs(output(code, temp, added)) / NOMINAL_GAIN for temp in CHECK_TEMPS)
+        figures[f"{prefix}code"] = code
+        figures[f"{prefix}offset_after_na"] = after * 1e9
+    before = (output(31, TRIM_TEMP, 0.0) + output(32, TRIM_TEMP, 0.0)) / 2 / NOMINAL_GAIN
+    figures["offset_before_na"] = before * 1e9
+    return figures
 
 
 def _deck(folder, header, netlist):
@@ -75,7 +87,9 @@ def _environment():
     return header, netlist, folder
 
 
-def _measure(spice, code, temp):
+def _measure(spice, code, temp, added=0.0):
+    # the bench's source carries half the differential input out of INN and into INP
+    spice.command(f"alterparam added={added / 2:.6g}")
     spice.command(f"alterparam code={code}")
     spice.command("reset")
     spice.command(f"option temp={temp}")
@@ -103,16 +117,18 @@ def simulator(deck):
     lines = deck.read_text().splitlines()
     seeded.write_text("\n".join(lines[:-1] + [f".include {seeds.name}", lines[-1], ""]))
     spice.command(f"source {seeded.name}")
-    cache = {(32, TRIM_TEMP): _measure(spice, 32, TRIM_TEMP)}
+    cache = {(32, TRIM_TEMP, 0.0): _measure(spice, 32, TRIM_TEMP)}
     # the same sample must come back after loading the seeded deck
-    if abs(cache[32, TRIM_TEMP] - first) > 1e-9 + 1e-3 * abs(first):
-        raise SpiceError(f"the seeded deck gives {cache[32, TRIM_TEMP]:.4g} A at code 32, the first run {first:.4g} A")
+    if abs(cache[32, TRIM_TEMP, 0.0] - first) > 1e-9 + 1e-3 * abs(first):
+        raise SpiceError(f"the seeded deck gives {cache[32, TRIM_TEMP, 0.0]:.4g} A at code 32, "
+                         f"the first run {first:.4g} A")
 
-    def output(code, temp):
-        if (code, temp) not in cache:
-            cache[code, temp] = _measure(spice, code, temp)
-            print(f"note: code {code} at {temp:g} C gives {cache[code, temp] * 1e9:.2f} nA out")
-        return cache[code, temp]
+    def output(code, temp, added=0.0):
+        if (code, temp, added) not in cache:
+            cache[code, temp, added] = _measure(spice, code, temp, added)
+            print(f"note: code {code} at {temp:g} C with {added * 1e9:.0f} nA added gives "
+                  f"{cache[code, temp, added] * 1e9:.2f} nA out")
+        return cache[code, temp, added]
 
     return output
 

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from diecoa.measure import (double_injection, loop_margins, mean_between, pulse_gain, ratio_db,
+from diecoa.measure import (compression_point, double_injection, loop_margins, mean_between, pulse_gain, ratio_db,
                             settling_time, slope_error, value_at)
 from diecoa.waves import MeasureError
 
@@ -148,3 +148,37 @@ def test_value_at_and_ratio():
 def test_unordered_abscissae_fail():
     with pytest.raises(MeasureError):
         value_at([2.0, 1.0], [0.0, 1.0], 1.5)
+
+
+def soft_clip(levels, limit=40e-6, gain=4.0):
+    return [(x, limit * math.tanh(gain * x / limit)) for x in levels]
+
+
+def test_compression_of_a_soft_clip():
+    # the chord gain of tanh falls 1% at u = 0.1735, so the output is 40 uA x tanh(0.1735)
+    levels = soft_clip([index * 0.05e-6 for index in range(200)])
+    assert compression_point(levels, 0.01) == pytest.approx(40e-6 * math.tanh(0.1735), rel=0.01)
+    assert compression_point(soft_clip([index * 0.05e-6 for index in range(200)], limit=80e-6), 0.01) == \
+        pytest.approx(80e-6 * math.tanh(0.1735), rel=0.01)
+
+
+def test_compression_needs_a_fall_and_rising_levels():
+    with pytest.raises(MeasureError, match="never falls"):
+        compression_point([(index * 1e-6, 4 * index * 1e-6) for index in range(10)], 0.01)
+    with pytest.raises(MeasureError, match="three"):
+        compression_point([(0.0, 0.0), (1e-6, 4e-6)], 0.01)
+    with pytest.raises(MeasureError, match="equal"):
+        compression_point([(0.0, 0.0), (0.0, 4e-6), (1e-6, 4e-6)], 0.01)
+
+
+def test_settling_of_a_record_that_never_leaves_the_band():
+    time = [index * 1e-8 for index in range(1001)]
+    flat = [20e-6] * len(time)
+    with pytest.raises(MeasureError, match="never leaves"):
+        settling_time(time, flat, 1e-6, 9e-6, 0.2e-6, final=20e-6)
+    assert settling_time(time, flat, 1e-6, 9e-6, 0.2e-6, final=20e-6, must_leave=False) == 0.0
+
+
+def test_settling_against_a_reference_that_is_never_reached():
+    time, out = first_order(0.2e-6, 1e-6, 20e-6)
+    assert settling_time(time, out, 1e-6, 9e-6, 0.2e-6, final=21e-6) == pytest.approx(8e-6)

@@ -27,16 +27,29 @@ def test_search_saturates_beyond_the_range():
 
 
 def test_procedure_reports_worst_temperature_and_the_offset_before_trim():
-    def output(code, temp):
+    def output(code, temp, added):
         drift = {-20.0: 1.1, 27.0: 1.0, 85.0: 0.9}[temp]
-        return 4.0 * (0.3e-6 * drift + (code - 31.5) * 40e-9)
+        return 4.0 * (0.3e-6 * drift + added + (code - 31.5) * 40e-9)
 
     figures = trim.procedure(output)
     assert figures["offset_before_na"] == pytest.approx(300.0)
     code = figures["code"]
-    expected = max(abs(output(code, temp)) / 4 for temp in (-20.0, 27.0, 85.0)) * 1e9
+    expected = max(abs(output(code, temp, 0.0)) / 4 for temp in (-20.0, 27.0, 85.0)) * 1e9
     assert figures["offset_after_na"] == pytest.approx(expected)
     assert 25.0 < figures["offset_after_na"] < 40.0
+
+
+def test_far_case_trims_the_added_offset_away_from_mid_code():
+    # a DAC whose full scale falls 5% from cold to hot: the far code drifts, the mid code hardly
+    def output(code, temp, added):
+        scale = {-20.0: 1.025, 27.0: 1.0, 85.0: 0.975}[temp]
+        return 4.0 * (-25e-9 + added + (code - 31.5) * 40e-9 * scale)
+
+    figures = trim.procedure(output)
+    assert figures["code"] == 32 and figures["far_code"] == 7
+    # code 7 leaves -5 nA at 27 C and 24.5 x 40 nA x 2.5% = 24.5 nA more at either end
+    assert figures["far_offset_after_na"] == pytest.approx(29.5, abs=0.01)
+    assert figures["offset_after_na"] == pytest.approx(5.5, abs=0.01)
 
 
 def test_procedure_outside_signoff_fails(monkeypatch):
