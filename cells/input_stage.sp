@@ -1,59 +1,78 @@
 .subckt input_stage INP INN XP XN VCM NB1 EN ENB VDD VSS
-* bias line
-XMB NB1 NB1 DIODESRC VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; 2 uA diode, same density as the sinks
+* sink line
+* nb1 carries only the sink diode, the sinks and the leg, so that the boosted 2 uA from the bias
+* block settles it within 0.3 us. the tails have their own line below.
+XMB NB1 NB1 DIODESRC VSS sg13_hv_nmos w=1.71u l=4u ng=2 ; 2 uA diode, one finger a microampere like the sinks
 XRB DIODESRC VSS VSS rppd w=0.5u l=288.46u ; 150 kohm, 0.3 V like every copy
 XMBD NB1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; power-down pull-down
-XMBL PBIAS NB1 LEGSRC VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; 2 uA into the pmos diode
-XRBL LEGSRC VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
-XMBP PBIAS PBIAS PDIODESRC VDD sg13_hv_pmos w=5.47u l=2u ng=1 ; 2 uA pmos diode
-XRBP VDD PDIODESRC VSS rppd w=0.5u l=288.46u ; 150 kohm
-XMBU PBIAS EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 ; power-down pull-up
+XMBL PBIAS NB1 LEGSRC VSS sg13_hv_nmos w=3.42u l=4u ng=4 ; 4 uA into the pmos diode, wakes pbias fast
+XRBL LEGSRC VSS VSS rppd w=0.5u l=144.23u ; 75 kohm
 XCWB NB1 VSS cparasitic c=20f
 
+* pmos line
+XMBP PBIAS PBIAS PDIODESRC VDD sg13_hv_pmos w=3.79u l=2u ng=4 ; 4 uA diode, finger as xm3
+XRBP VDD PDIODESRC VSS rppd w=0.5u l=144.23u ; 75 kohm
+XMBU PBIAS EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 ; power-down pull-up
+XMBF NTAIL PBIAS FEEDSRC VDD sg13_hv_pmos w=0.95u l=2u ng=1 ; 1 uA into the tail diode
+XRBF VDD FEEDSRC VSS rppd w=0.5u l=576.92u ; 300 kohm
+XCWPB PBIAS VSS cparasitic c=20f
+
+* tail line
+XMBT NTAIL NTAIL TDIODESRC VSS sg13_hv_nmos w=0.84u l=2u ng=1 ; 1 uA diode, same length and finger as the tails
+XRBT TDIODESRC VSS VSS rppd w=0.5u l=576.92u ; 300 kohm
+XMBE NTAIL ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; power-down pull-down
+XCWT NTAIL VSS cparasitic c=20f
+
 * input sinks
-XM1P INP NB1 SINKSRCP VSS sg13_hv_nmos w=13.66u l=4u ng=2 ; 16 uA, long and degenerated for matching
-XM1N INN NB1 SINKSRCN VSS sg13_hv_nmos w=13.66u l=4u ng=2 ; matches XM1P
-XR1P SINKSRCP VSS VSS rppd w=2u l=144.23u ; 18.75 kohm
-XR1N SINKSRCN VSS VSS rppd w=2u l=144.23u ; matches XR1P
+XM1P INP NB1 SINKSRCP VSS sg13_hv_nmos w=17.08u l=4u ng=20 ; 20 uA, long and degenerated for matching
+XM1N INN NB1 SINKSRCN VSS sg13_hv_nmos w=17.08u l=4u ng=20 ; matches XM1P
+XR1P SINKSRCP VSS VSS rppd w=2u l=115.38u ; 15 kohm
+XR1N SINKSRCN VSS VSS rppd w=2u l=115.38u ; matches XR1P
 
 * common-gate devices
-XM2P XP GATEP INP VSS sg13_hv_nmos w=44.03u l=0.45u ng=4 ; 16 uA in weak inversion for gm
-XM2N XN GATEN INN VSS sg13_hv_nmos w=44.03u l=0.45u ng=4 ; matches XM2P
+XM2P XP GATEP INP VSS sg13_hv_nmos w=12.65u l=0.45u ng=4 ; 20 uA at gm/ID 15, small cgs feeds less through
+XM2N XN GATEN INN VSS sg13_hv_nmos w=12.65u l=0.45u ng=4 ; matches XM2P
 
 * extra current into xp and xn
-* the common-gate devices carry 16 uA for their gm, and these sources supply the 6 uA above the
+* the common-gate devices carry 20 uA for their gm, and these sources supply the 10 uA above the
 * 10 uA that the mirrors take
-XM3P XP PBIAS EXTSRCP VDD sg13_hv_pmos w=16.4u l=2u ng=2 ; 6 uA, degenerated for matching
-XM3N XN PBIAS EXTSRCN VDD sg13_hv_pmos w=16.4u l=2u ng=2 ; matches XM3P
-XR3P VDD EXTSRCP VSS rppd w=0.5u l=96.15u ; 50 kohm
-XR3N VDD EXTSRCN VSS rppd w=0.5u l=96.15u ; matches XR3P
+XM3P XP PBIAS EXTSRCP VDD sg13_hv_pmos w=9.47u l=2u ng=10 ; 10 uA at gm/ID 5, narrow drain on xp
+XM3N XN PBIAS EXTSRCN VDD sg13_hv_pmos w=9.47u l=2u ng=10 ; matches XM3P
+XR3P VDD EXTSRCP VSS rppd w=0.5u l=57.69u ; 30 kohm
+XR3N VDD EXTSRCN VSS rppd w=0.5u l=57.69u ; matches XR3P
 
 * regulation amplifiers
-XMTP TAILP NB1 TAILSRCP VSS sg13_hv_nmos w=1.62u l=2u ng=1 ; 4 uA tail, short to keep the line light
-XMTN TAILN NB1 TAILSRCN VSS sg13_hv_nmos w=1.62u l=2u ng=1 ; as XMTP
-XRTP TAILSRCP VSS VSS rppd w=0.5u l=144.23u ; 75 kohm
-XRTN TAILSRCN VSS VSS rppd w=0.5u l=144.23u ; as XRTP
-XMA1P GATEP INP TAILP VSS sg13_hv_nmos w=11.23u l=1u ng=2 ; 2 uA, larger adds gate feedthrough
-XMA2P MIRRORP VCM TAILP VSS sg13_hv_nmos w=11.23u l=1u ng=2 ; matches XMA1P
-XMA1N GATEN INN TAILN VSS sg13_hv_nmos w=11.23u l=1u ng=2 ; as XMA1P
-XMA2N MIRRORN VCM TAILN VSS sg13_hv_nmos w=11.23u l=1u ng=2 ; matches XMA1N
-XMA3P MIRRORP MIRRORP SUPPLYP VDD sg13_hv_pmos w=1.94u l=0.45u ng=1 ; short, keeps the mirror pole far out
-XMA4P GATEP MIRRORP SUPPLYP VDD sg13_hv_pmos w=1.94u l=0.45u ng=1 ; matches XMA3P
-XMA3N MIRRORN MIRRORN SUPPLYN VDD sg13_hv_pmos w=1.94u l=0.45u ng=1 ; as XMA3P
-XMA4N GATEN MIRRORN SUPPLYN VDD sg13_hv_pmos w=1.94u l=0.45u ng=1 ; matches XMA3N
+XMTP TAILP NTAIL TAILSRCP VSS sg13_hv_nmos w=6.68u l=2u ng=8 ; 8 uA tail
+XMTN TAILN NTAIL TAILSRCN VSS sg13_hv_nmos w=6.68u l=2u ng=8 ; as XMTP
+XRTP TAILSRCP VSS VSS rppd w=0.5u l=72.12u ; 37.5 kohm
+XRTN TAILSRCN VSS VSS rppd w=0.5u l=72.12u ; as XRTP
+XMA1P GATEP INP TAILP VSS sg13_hv_nmos w=47.21u l=1.5u ng=4 ; 4 uA, area for a 2 mV offset
+XMA2P MIRRORP VCM TAILP VSS sg13_hv_nmos w=47.21u l=1.5u ng=4 ; matches XMA1P
+XMA1N GATEN INN TAILN VSS sg13_hv_nmos w=47.21u l=1.5u ng=4 ; as XMA1P
+XMA2N MIRRORN VCM TAILN VSS sg13_hv_nmos w=47.21u l=1.5u ng=4 ; matches XMA1N
+XMA3P MIRRORP MIRRORP SUPPLYP VDD sg13_hv_pmos w=3.79u l=2u ng=2 ; gm/ID 5 keeps its offset share small
+XMA4P GATEP MIRRORP SUPPLYP VDD sg13_hv_pmos w=3.79u l=2u ng=2 ; matches XMA3P
+XMA3N MIRRORN MIRRORN SUPPLYN VDD sg13_hv_pmos w=3.79u l=2u ng=2 ; as XMA3P
+XMA4N GATEN MIRRORN SUPPLYN VDD sg13_hv_pmos w=3.79u l=2u ng=2 ; matches XMA3N
 
 * flat high-frequency gain
 * a triode pmos sets the gain with the hold capacitor and is also the power-down switch. its
-* resistance rises with temperature as the pair's gm falls, so the gain stays near 4 at every
-* corner. the gain must stay below about 5 to keep 45 deg at any input capacitance.
+* resistance rises with temperature as the pair's gm falls, so the gain holds over corners.
 * the hold capacitor puts the amplifier's zero near 0.2 MHz. with the zero near 2 MHz the input
 * turned inductive and rang with the photodiode near 4 MHz, inside the main loop's crossover.
-XRZP GATEP ENB HOLDP VDD sg13_hv_pmos w=0.6u l=4u ng=1 ; about 110 kohm in triode
-XRZN GATEN ENB HOLDN VDD sg13_hv_pmos w=0.6u l=4u ng=1 ; as XRZP
+XRZP GATEP ENB HOLDP VDD sg13_hv_pmos w=0.5u l=4u ng=1 ; about 130 kohm in triode
+XRZN GATEN ENB HOLDN VDD sg13_hv_pmos w=0.5u l=4u ng=1 ; as XRZP
 XCZP HOLDP VSS cap_cmim w=70u l=70u ; 7.4 pF, zero near 0.2 MHz
 XCZN HOLDN VSS cap_cmim w=70u l=70u ; as XCZP
-XCGP GATEP VSS cap_cmim w=5.77u l=5.77u ; 50 fF, dilutes the feedthrough of the common-gate cgs
-XCGN GATEN VSS cap_cmim w=5.77u l=5.77u ; as XCGP
+
+* input damping
+* the regulation gain near 11 leaves the input underdamped where the input pole meets the
+* amplifier pole, with a few pF across the inputs. the series rc adds 1.2 kohm of damping there
+* and carries no dc current, so it adds no offset.
+XRDP INP DAMPP VSS rppd w=1u l=4.62u ; 1.2 kohm
+XRDN INN DAMPN VSS rppd w=1u l=4.62u ; as XRDP
+XCDP DAMPP VSS cap_cmim w=70u l=70u ; 7.4 pF, resistive above 20 MHz
+XCDN DAMPN VSS cap_cmim w=70u l=70u ; as XCDP
 
 * power-down
 * the pair would feed a grounded gate from its own mirror, so the mirror supply opens as well.
