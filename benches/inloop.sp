@@ -129,5 +129,43 @@ echo "pm_dm_deg = $&pm_dm"
 echo "pm_cm_deg = $&pm_cm"
 echo "pm_open_deg = $&pm_open"
 echo "input_pole_mhz = $&input_pole_mhz"
+
+* differential over photodiode size
+* the three cases above miss the middle of the range, where the input pole meets the amplifier
+* pole, so the worst differential margin over smaller photodiodes is printed as well
+alter @iph[dc] = 100n
+alter @iinp[acmag] = 0
+alter @iinn[acmag] = 0
+alter @iinn[acphase] = 0
+set pm_range = 180
+foreach size 0.5p 1p 2p 3p 5p 10p
+  alter cpd = $size
+  alter @igatep[acmag] = 0
+  alter @igaten[acmag] = 0
+  alter @iph[acmag] = 1
+  ac dec 40 10 10g
+  set forward_plot = $curplot
+  let vi = v(inp) - v(inn)
+  let vg = v(xdut.gatep) - v(xdut.gaten)
+  let forward = vg / vi
+  alter @iph[acmag] = 0
+  alter @igatep[acmag] = 1
+  alter @igaten[acmag] = 1
+  alter @igaten[acphase] = 180
+  ac dec 40 10 10g
+  let vi = v(inp) - v(inn)
+  let vg = v(xdut.gatep) - v(xdut.gaten)
+  let loop = -{$forward_plot}.forward * vi / vg
+  let gain = db(loop)
+  let phase = 180 / pi * cph(loop)
+  meas ac crossing when gain = 0 fall = 1
+  meas ac phase_size find phase at = $&crossing
+  let margin = 180 + phase_size
+  let worst = $pm_range
+  if margin < worst
+    set pm_range = $&margin
+  end
+end
+echo "pm_range_deg = $pm_range"
 .endc
 .end
