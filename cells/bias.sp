@@ -11,22 +11,16 @@ XMPR NREF ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; reference gate held low in p
 XCK IREF VSS cap_cmim w=8.5u l=8.5u ; charged to VDD in power-down, lifts NREF at wake-up
 
 * reference diode
-* five self-cascode units share the 5 uA. Four of them are switched in only when the wake-up
-* timer expires, so every line runs at five times its current while the receiving diodes charge.
 XMRBA REF_MID_A NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; 1 uA unit, sets the mirror ratio
 XMRTA NREF NREF REF_MID_A VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; self-cascode top, wide so the bottom sits in triode
 XMRBB REF_MID_B NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; 1 uA unit
-XMRTB REF_TOP_B NREF REF_MID_B VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; 1 uA unit top
-XMWB NREF BOOST_OFF REF_TOP_B VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; boost switch
+XMRTB NREF NREF REF_MID_B VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; 1 uA unit top
 XMRBC REF_MID_C NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; 1 uA unit
-XMRTC REF_TOP_C NREF REF_MID_C VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; 1 uA unit top
-XMWC NREF BOOST_OFF REF_TOP_C VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; boost switch
+XMRTC NREF NREF REF_MID_C VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; 1 uA unit top
 XMRBD REF_MID_D NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; 1 uA unit
-XMRTD REF_TOP_D NREF REF_MID_D VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; 1 uA unit top
-XMWD NREF BOOST_OFF REF_TOP_D VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; boost switch
+XMRTD NREF NREF REF_MID_D VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; 1 uA unit top
 XMRBE REF_MID_E NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; 1 uA unit
-XMRTE REF_TOP_E NREF REF_MID_E VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; 1 uA unit top
-XMWE NREF BOOST_OFF REF_TOP_E VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; boost switch
+XMRTE NREF NREF REF_MID_E VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; 1 uA unit top
 
 * sinking lines
 XMB1BA PB1_MID NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; PB1 1 uA unit
@@ -59,14 +53,76 @@ XMN4B NB4 PGATE VDD VDD sg13_hv_pmos w=1.41u l=2u ng=1 ; NB4 1 uA unit
 XMNT NBT PGATE VDD VDD sg13_hv_pmos w=1.41u l=2u ng=1 ; NBT 1 uA unit
 
 * wake-up timer
+* each stage is one inverter later than the one before. A boost gate leaves its mirror with the line
+* switches and is pulled off three stages later, so a line never sees its copies without their
+* current and the mirror gates never see a boost drain move.
 XMTP1 TIMER_IN ENB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; starts the timer
 XMTN1 TIMER_IN ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; resets the timer in power-down
-XRT TIMER_IN TIMER_RC VSS rhigh w=0.5u l=80u ; about 240 kohm, boost lasts about 50 ns
-XCT TIMER_RC VSS cap_cmim w=14u l=14u ; about 0.3 pF
-XMTP2 TIMER_B TIMER_RC VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 ; long, limits the current on the slow edge
-XMTN2 TIMER_B TIMER_RC VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 ; long, limits the current on the slow edge
-XMTP3 BOOST_OFF TIMER_B VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; boost switch driver
-XMTN3 BOOST_OFF TIMER_B VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; boost switch driver
+XRT TIMER_IN TIMER_RC VSS rppd w=0.5u l=960u ; about 490 kohm, rppd for a window that holds over corners
+XCT TIMER_RC VSS cap_cmim w=21u l=21u ; about 0.7 pF, window about 200 ns
+XMTP2 WAKE1 TIMER_RC VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 ; long, limits the current on the slow edge
+XMTN2 WAKE1 TIMER_RC VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 ; long, limits the current on the slow edge
+XMTP3 WAKE2 WAKE1 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; inverter
+XMTN3 WAKE2 WAKE1 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; inverter
+XMTP4 WAKE3 WAKE2 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; inverter
+XMTN4 WAKE3 WAKE2 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; inverter
+XMTP5 WAKE4 WAKE3 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; inverter
+XMTN5 WAKE4 WAKE3 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; inverter
+XMTP6 WAKE5 WAKE4 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; inverter
+XMTN6 WAKE5 WAKE4 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; inverter
+XMTP7 WAKE6 WAKE5 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; inverter
+XMTN7 WAKE6 WAKE5 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; inverter
+
+* landing drivers
+* a degenerated receiving diode is slow (50 to 75 ns at slow_cold), and a boost into it alone
+* overshoots to its level at the boosted current. While the window is open each of these lines also
+* drives copies of its receiving diode with the copies' own current, so it charges four to five times
+* faster and settles at its own level. The copies follow the receiving diodes of input_stage (XMB,
+* XRB) and output_stage (XMND, XRND, XMPD, XRPD) and must change with them.
+XMG1 NB1_COPY BOOST1 VDD VDD sg13_hv_pmos w=4.96u l=1u ng=4 ; 8 uA, four times NB1, short for a light pgate
+XMJ1 BOOST1 WAKE2 PGATE VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 ; boost gate on pgate in the window
+XMO1 BOOST1 WAKE5 VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 ; boost off after it, weak so pgate never sees a short
+XMC1A NB1_COPY NB1_COPY COPY1A VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy of the input stage diode
+XRC1A COPY1A VSS VSS rppd w=0.5u l=288.46u ; 150 kohm, as the input stage
+XMC1B NB1_COPY NB1_COPY COPY1B VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy
+XRC1B COPY1B VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
+XMC1C NB1_COPY NB1_COPY COPY1C VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy
+XRC1C COPY1C VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
+XMC1D NB1_COPY NB1_COPY COPY1D VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy
+XRC1D COPY1D VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
+XMK1 NB1 WAKE1 NB1_COPY VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; line switch, small for little charge
+
+XMG3 NB3_COPY BOOST3 VDD VDD sg13_hv_pmos w=4.96u l=1u ng=4 ; 8 uA, four times NB3
+XMJ3 BOOST3 WAKE2 PGATE VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 ; boost gate on pgate in the window
+XMO3 BOOST3 WAKE5 VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 ; boost off after it, weak so pgate never sees a short
+XMC3A NB3_COPY NB3_COPY COPY3A VSS sg13_hv_nmos w=5.06u l=1u ng=1 ; copy of the output stage diode
+XRC3A COPY3A VSS VSS rppd w=0.5u l=288u ; 150 kohm, as the output stage
+XMC3B NB3_COPY NB3_COPY COPY3B VSS sg13_hv_nmos w=5.06u l=1u ng=1 ; copy
+XRC3B COPY3B VSS VSS rppd w=0.5u l=288u ; 150 kohm
+XMC3C NB3_COPY NB3_COPY COPY3C VSS sg13_hv_nmos w=5.06u l=1u ng=1 ; copy
+XRC3C COPY3C VSS VSS rppd w=0.5u l=288u ; 150 kohm
+XMC3D NB3_COPY NB3_COPY COPY3D VSS sg13_hv_nmos w=5.06u l=1u ng=1 ; copy
+XRC3D COPY3D VSS VSS rppd w=0.5u l=288u ; 150 kohm
+XMK3 NB3 WAKE1 NB3_COPY VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; line switch
+
+XMG6B BOOST6_MID BOOST6 VSS VSS sg13_hv_nmos w=7.83u l=3u ng=6 ; 6 uA, three times PB2, as the line units
+XMG6T PB2_COPY BOOST6 BOOST6_MID VSS sg13_hv_nmos w=18.89u l=2u ng=6 ; self-cascode top
+XMJ6 BOOST6 WAKE3 NREF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; boost gate on nref in the window
+XMO6 BOOST6 WAKE6 VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 ; boost off after it, weak so nref never sees a short
+XMC6A PB2_COPY PB2_COPY COPY6A VDD sg13_hv_pmos w=4.52u l=1u ng=1 ; copy of the output stage diode
+XRC6A VDD COPY6A VSS rppd w=0.5u l=240u ; 125 kohm, as the output stage
+XMC6B PB2_COPY PB2_COPY COPY6B VDD sg13_hv_pmos w=4.52u l=1u ng=1 ; copy
+XRC6B VDD COPY6B VSS rppd w=0.5u l=240u ; 125 kohm
+XMC6C PB2_COPY PB2_COPY COPY6C VDD sg13_hv_pmos w=4.52u l=1u ng=1 ; copy
+XRC6C VDD COPY6C VSS rppd w=0.5u l=240u ; 125 kohm
+XMK6 PB2 WAKE2 PB2_COPY VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; line switch
+
+* the trim dac's units sit on nbt, 1.1 pF of gate behind a 1 uA diode of long units
+XMG7 NBT_COPY BOOST7 VDD VDD sg13_hv_pmos w=9.92u l=1u ng=8 ; 16 uA, sixteen times NBT
+XMJ7 BOOST7 WAKE2 PGATE VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 ; boost gate on pgate in the window
+XMO7 BOOST7 WAKE5 VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 ; boost off after it, weak so pgate never sees a short
+XMC7 NBT_COPY NBT_COPY VSS VSS sg13_hv_nmos w=194.08u l=1u ng=40 ; short copy of the dac diode at 16 uA, within 5 mV over corners
+XMK7 NBT WAKE1 NBT_COPY VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; line switch
 
 * node a precharge
 XMAN AP ENB VCM VSS sg13_hv_nmos w=1u l=1u ng=1 ; transmission gate, conducts at VCM at every corner
