@@ -73,6 +73,12 @@ XMTN6 WAKE5 WAKE4 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; inverter
 XMTP7 WAKE6 WAKE5 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; inverter
 XMTN7 WAKE6 WAKE5 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; inverter
 
+* mirror gate dummies
+* each takes back the charge that the boost gate switches leave on its mirror gate at the end of the
+* window, one stage later, which would otherwise move every line by about 10 mV
+XMJP PGATE WAKE3 PGATE VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 ; dummy for xmj1, xmj3 and xmj7
+XMJN NREF WAKE4 NREF VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 ; dummy for xmj6
+
 * landing drivers
 * a degenerated receiving diode is slow (50 to 75 ns at slow_cold), and a boost into it alone
 * overshoots to its level at the boosted current. While the window is open each of these lines also
@@ -80,7 +86,7 @@ XMTN7 WAKE6 WAKE5 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; inverter
 * faster and settles at its own level. The copies follow the receiving diodes of input_stage (XMB,
 * XRB) and output_stage (XMND, XRND, XMPD, XRPD) and must change with them.
 XMG1 NB1_COPY BOOST1 VDD VDD sg13_hv_pmos w=4.96u l=1u ng=4 ; 8 uA, four times NB1, short for a light pgate
-XMJ1 BOOST1 WAKE2 PGATE VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 ; boost gate on pgate in the window
+XMJ1 BOOST1 WAKE2 PGATE VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 ; boost gate on pgate in the window
 XMO1 BOOST1 WAKE5 VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 ; boost off after it, weak so pgate never sees a short
 XMC1A NB1_COPY NB1_COPY COPY1A VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy of the input stage diode
 XRC1A COPY1A VSS VSS rppd w=0.5u l=288.46u ; 150 kohm, as the input stage
@@ -90,10 +96,10 @@ XMC1C NB1_COPY NB1_COPY COPY1C VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy
 XRC1C COPY1C VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
 XMC1D NB1_COPY NB1_COPY COPY1D VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy
 XRC1D COPY1D VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
-XMK1 NB1 WAKE1 NB1_COPY VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; line switch, small for little charge
+XMK1 NB1 WAKE1 NB1_COPY VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; line switch, small for little charge
 
 XMG3 NB3_COPY BOOST3 VDD VDD sg13_hv_pmos w=4.96u l=1u ng=4 ; 8 uA, four times NB3
-XMJ3 BOOST3 WAKE2 PGATE VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 ; boost gate on pgate in the window
+XMJ3 BOOST3 WAKE2 PGATE VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 ; boost gate on pgate in the window
 XMO3 BOOST3 WAKE5 VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 ; boost off after it, weak so pgate never sees a short
 XMC3A NB3_COPY NB3_COPY COPY3A VSS sg13_hv_nmos w=5.06u l=1u ng=1 ; copy of the output stage diode
 XRC3A COPY3A VSS VSS rppd w=0.5u l=288u ; 150 kohm, as the output stage
@@ -103,11 +109,11 @@ XMC3C NB3_COPY NB3_COPY COPY3C VSS sg13_hv_nmos w=5.06u l=1u ng=1 ; copy
 XRC3C COPY3C VSS VSS rppd w=0.5u l=288u ; 150 kohm
 XMC3D NB3_COPY NB3_COPY COPY3D VSS sg13_hv_nmos w=5.06u l=1u ng=1 ; copy
 XRC3D COPY3D VSS VSS rppd w=0.5u l=288u ; 150 kohm
-XMK3 NB3 WAKE1 NB3_COPY VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; line switch
+XMK3 NB3 WAKE1 NB3_COPY VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; line switch
 
 XMG6B BOOST6_MID BOOST6 VSS VSS sg13_hv_nmos w=7.83u l=3u ng=6 ; 6 uA, three times PB2, as the line units
 XMG6T PB2_COPY BOOST6 BOOST6_MID VSS sg13_hv_nmos w=18.89u l=2u ng=6 ; self-cascode top
-XMJ6 BOOST6 WAKE3 NREF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; boost gate on nref in the window
+XMJ6 BOOST6 WAKE3 NREF VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 ; boost gate on nref in the window
 XMO6 BOOST6 WAKE6 VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 ; boost off after it, weak so nref never sees a short
 XMC6A PB2_COPY PB2_COPY COPY6A VDD sg13_hv_pmos w=4.52u l=1u ng=1 ; copy of the output stage diode
 XRC6A VDD COPY6A VSS rppd w=0.5u l=240u ; 125 kohm, as the output stage
@@ -115,14 +121,16 @@ XMC6B PB2_COPY PB2_COPY COPY6B VDD sg13_hv_pmos w=4.52u l=1u ng=1 ; copy
 XRC6B VDD COPY6B VSS rppd w=0.5u l=240u ; 125 kohm
 XMC6C PB2_COPY PB2_COPY COPY6C VDD sg13_hv_pmos w=4.52u l=1u ng=1 ; copy
 XRC6C VDD COPY6C VSS rppd w=0.5u l=240u ; 125 kohm
-XMK6 PB2 WAKE2 PB2_COPY VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; line switch
+XMK6 PB2 WAKE2 PB2_COPY VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 ; line switch
+XMP6 PB2_COPY WAKE5 VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 ; copies held off after the window
+XMP6M BOOST6_MID WAKE6 VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 ; self-cascode middle held low
 
 * the trim dac's units sit on nbt, 1.1 pF of gate behind a 1 uA diode of long units
 XMG7 NBT_COPY BOOST7 VDD VDD sg13_hv_pmos w=9.92u l=1u ng=8 ; 16 uA, sixteen times NBT
-XMJ7 BOOST7 WAKE2 PGATE VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 ; boost gate on pgate in the window
+XMJ7 BOOST7 WAKE2 PGATE VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 ; boost gate on pgate in the window
 XMO7 BOOST7 WAKE5 VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 ; boost off after it, weak so pgate never sees a short
 XMC7 NBT_COPY NBT_COPY VSS VSS sg13_hv_nmos w=194.08u l=1u ng=40 ; short copy of the dac diode at 16 uA, within 5 mV over corners
-XMK7 NBT WAKE1 NBT_COPY VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; line switch
+XMK7 NBT WAKE1 NBT_COPY VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; line switch
 
 * node a precharge
 XMAN AP ENB VCM VSS sg13_hv_nmos w=1u l=1u ng=1 ; transmission gate, conducts at VCM at every corner
