@@ -1,11 +1,12 @@
 Design failures
 ===============
 
-Each note records a design that failed in simulation, its cause and the fix that stands in the netlists.
-They were met while the first cut of every block was brought up at the three corners. The figures of the
-block notes come from block test runs outside the project's benches, with ideal stand-ins around the
-block; those of the loop, operating-point and settling notes come from `signoff sim
-signoff/diecoa.toml BENCH --corner CORNER` on the netlists of the time.
+Each note records a design that failed in simulation, its cause and its fix. The first notes of each
+section were met while the first cut of every block was brought up, and some of their fixes were
+replaced later, as the later notes say. The figures of the block notes come from block test runs
+outside the project's benches, with ideal stand-ins around the block or the whole IP in a scratch deck;
+those of the loop, operating-point and settling notes come from `signoff sim signoff/diecoa.toml BENCH
+--corner CORNER` on the netlists of the time.
 
 Input stage
 -----------
@@ -13,8 +14,9 @@ Input stage
 Regulation gain set by rppd
    A 125 kohm rppd load gave the regulation amplifier a gain of 5.3 and left 30 deg of margin at 1 to
    2 pF per input. The common-gate device's gate-source capacitance fed through, XP added Miller
-   capacitance, and the rppd added its own. The gain is now about 4, set by a triode PMOS, with 50 fF on
-   the common-gate gate and a short amplifier mirror.
+   capacitance, and the rppd added its own. The first cut then held the gain near 4 with a triode PMOS,
+   50 fF on the common-gate gate and a short amplifier mirror; the damping network below later allowed
+   a gain of about 11.
 
 Gain moving with temperature
    With an rppd load the gain moved about 17% over corners, because the pair's gm falls as 1/T. A triode
@@ -35,15 +37,55 @@ Floating inputs in power-down
    rail and the power-down operating point did not converge. Switches now hold INP and INN at VCM while
    EN is low, which also leaves the photodiode's charge ready at wake-up.
 
+Feedthrough in common mode and with open inputs
+   Raising the regulation amplifier's gain-bandwidth, or removing the 50 fF gate capacitor, cut the
+   common-mode and open-input margins to 40 to 55 deg. The common-gate device's gate-source capacitance
+   and the pair's gate-drain capacitance feed the input into the gate in phase, which puts a
+   right-half-plane zero near the crossing. A series 1.2 kohm rppd and 7.4 pF cap_cmim from each input
+   to ground damps it, after which the gate capacitor was dropped and the regulation gain raised from
+   about 4 to about 11.
+
+A weak middle of the input capacitance range
+   With a regulation gain of 8 to 11 the three inloop cases read over 50 deg, but with 1 to 2 pF across
+   the inputs the margin was 18 deg, because the input pole and the amplifier pole coincide there. The
+   damping network restores 46 deg or more from 0.5 to 10 pF, and the inloop bench prints that sweep's
+   worst margin as pm_range_deg.
+
+Larger regulation pair
+   A pair at L = 2 um and gm/ID 20, sized for a 2 mV offset, dropped the common-mode margin from 50 to
+   24 deg through its capacitance on the input, and loads at L = 4 um cost 8 deg through the amplifier's
+   mirror pole. The pair is L = 1.5 um at gm/ID 21 and the loads gm/ID 5 at L = 2 um (INP - INN sigma
+   2.18 mV over 20 seeds, against 5.31 mV before).
+
+Source follower on the common-gate gate
+   A PMOS follower between the amplifier and the common-gate gate added a pole near 50 to 60 MHz from
+   its well and the gate capacitance, and the margins fell to between -5 and 36 deg. It was dropped.
+
+Faster regulation with the old node-A capacitance
+   With 22.2 pF on each A node the faster input stage slowed the pulse at tt from 1.61 to 1.96 us,
+   although the loop figures did not move, because XP was driven to VDD for about 0.1 us at wake-up.
+   The cause was not isolated; with the mirrors' new units and 12 pF a node the pulse settles in 1.07 to
+   1.13 us at the three corners.
+
 Trim DAC
 --------
 
 Slow wake-up of the unit gates
    About 5 pF of unit gates charged from the 1 uA line took about 3 us to come within 1%, so the pulse
-   settled only after 3.4 us. A kick capacitor from EN overshot by up to 190% at fast_hot. The DAC now
-   keeps its gate charge through power-down: EN opens the common source of the diode and the units and
-   isolates the gate line, and the units conduct at once when EN rises. The first pulse after power-up
-   still charges the line from zero, and the pulse bench reports it apart (settle_first_us).
+   settled only after 3.4 us. A kick capacitor from EN overshot by up to 190% at fast_hot. The first cut
+   then kept the gate charge through power-down behind switches, which left the first pulse after
+   power-up at 3.46 us at tt and a 20 ms power-down at 85 C draining the line.
+
+Held gate line replaced
+   The units are now 10.6 um2 (a quarter of the gate), sit directly on NBT, and the diode is 50 of the
+   same units. NBT is pulled to VSS in power-down and lands within the bias block's wake-up window at
+   every wake-up (168 to 197 ns at the three corners, scratch deck). The diode had been L = 2 um against
+   L = 10 um units, so the full scale moved 4.5% from -20 to 85 C; with matched units it moves 0.53%.
+
+Triode ladder
+   An M-2M ladder with its gates at VDD needs no gate line, but it conducts between INP and INN, so an
+   11 mV regulation offset drove 91 nA through it and the offset after trim reached 80 nA at fast_hot in
+   4 of 10 samples. It was dropped for the unit sinks.
 
 Mirrors
 -------
@@ -58,14 +100,47 @@ Cascode gate stack at gm/ID 8
    body effect. The stack moved to gm/ID 13.
 
 NMOS mirror in weak inversion
-   At gm/ID 16 and L = 2 um the NMOS mirror's pole was 9.6 MHz. It now runs at gm/ID 10 with 0.5 V of
-   degeneration (21 to 23 MHz). At 0.55 V of degeneration it left saturation at 14 to 16 uA of input, so
+   At gm/ID 16 and L = 2 um the NMOS mirror's pole was 9.6 MHz. The first cut ran it at gm/ID 10 with
+   0.5 V of degeneration (21 to 23 MHz), later replaced by L = 1 um units with a bypassed degeneration. At 0.55 V of degeneration it left saturation at 14 to 16 uA of input, so
    the degeneration is 0.5 V and the cascode gate 0.15 V higher.
 
 Node-A capacitance
    With 17 pF a node the unity-gain loop crossed at 2.1 MHz and kept 8.9 dB of gain margin, short of
-   10 dB, and with 21 pF it kept 9.8 dB at fast_hot. Three plates of 7.4 pF a node (22.2 pF) bring the
-   crossover to 1.7 MHz and the margin to 10.3 dB at fast_hot.
+   10 dB, and with 21 pF it kept 9.8 dB at fast_hot. Three plates of 7.4 pF a node (22.2 pF) brought the
+   crossover to 1.7 MHz and the margin to 10.3 dB at fast_hot, and left the settling at slow_cold at
+   2.07 us.
+
+Small units alone
+   Cutting the PMOS units to 28 um by 0.5 um moved their -45 deg point from 17 to 39 MHz, but the gain
+   margin at fast_hot rose only from 10.3 to 11.0 dB and the PMOS share of the offset rose from 26 to
+   51 nA, because the loop reaches -180 deg near 5 to 7 MHz where the regulated input dominates. A
+   cap_cmim across each degeneration resistor lifts the mirror's transconductance above the crossover
+   and keeps the DC matching of the resistor.
+
+Bypass zero above the crossover
+   0.5 pF put the bypass zero near 5 MHz, so the gain margin rose but the phase at the crossover hardly
+   moved. 1.4 pF moves it to about 2 MHz (PMOS) and 1.2 MHz (NMOS).
+
+Shorter mirror channels
+   At 14 pF a node, L = 0.8 um gave 60.9 deg against 59.8 deg at L = 1 um, for a mirror offset sigma of
+   55 against 44 nA, and L = 0.5 um reached 66 nA. L = 1 um stays.
+
+Photodiode charge before wake-up
+   EN and the step rise together, so the step charges the 20 pF photodiode before the amplifier wakes,
+   and the faster loop returned that charge as a 2.2 uA overshoot that kept the pulse at fast_hot at
+   1.44 us with the old input stage and DAC. With the faster input stage and bias lines it settles in
+   1.11 us.
+
+Output stuck after an overload
+   When the output clips near 40 uA the loop opens and A+ and A- run 1.4 V apart. After the overload
+   ends they slew back at the small error current, and the output stayed clipped for about 5 us (overload
+   bench, recovery_us 6.4 us at tt). Two PMOS in their own wells between A+ and A- clamp the difference
+   near 0.7 V, about twice the 0.34 V at the clip, and the recovery is 1.9 to 2.9 us at the three
+   corners with the linear range unchanged (36.6 uA at tt).
+
+Pole measurement referenced too low
+   A scratch AC deck referenced the mirror phase at 1 kHz and showed a false lead of 1.5 to 3.2 deg from
+   the loop's near-DC balance. Referencing at 30 kHz fixed it.
 
 Output stage
 ------------
@@ -82,9 +157,39 @@ Bias and common-mode loops
 --------------------------
 
 Line wake-up
-   Plain mirrors took 250 to 280 ns to wake, because the receiving diodes charge from 1 to 2 uA. A timed
-   boost runs every line at five times its current for about 50 ns. A 62 ns window overshot the
-   receivers and cost 60 ns to recover, and a boost on NBT overshot to 8x, so NBT is not boosted.
+   Plain mirrors took 250 to 280 ns to wake, because the receiving diodes charge from 1 to 2 uA. The
+   first cut ran every line at five times its current for about 50 ns. A 62 ns window overshot the
+   receivers and cost 60 ns to recover, and a boost on NBT overshot to 8x.
+
+Timed boost into a degenerated diode
+   A degenerated receiver's level at five times its current is far above its level at one times, so the
+   global boost overshot NB1, NB3 and PB2 by 21 to 47%, and because the timer spread over corners they
+   landed too late at slow_cold (NB1 327 ns) and fell short at fast_hot (NB1 318 ns). The boost is now a
+   landing driver per line: copies of the line's receiving diode with their own boost current, switched
+   onto the line, so the boosted level equals the line's own.
+
+Copies removed while a boost decays
+   Mirror gates take 10 to 20 ns to fall back after a boost ends, which would put about 0.3 V on NB1 if
+   the copies were disconnected in that time. Each driver has its own boost source, and the line switch
+   opens first, so the line's own current never changes.
+
+Boost devices loading PGATE
+   With L = 2 um boost sources PGATE woke in about 85 ns instead of about 30 ns. L = 1 um boost sources
+   hold their ratio to the 1 uA units within 1.3% over corners.
+
+Switch charge on the mirror gates
+   The boost gate switches put 14 to 20 mV on PGATE, which pushed NB2 and NB3 out of their band after
+   the window. Minimum-size switches and dummy switches one stage later cancel it.
+
+Timer resistor
+   rhigh moves from 0.51 to 1.08 Mohm over corners, and the window spread from 82 to 203 ns. An rppd
+   timer (111 to 133 kohm) gives 156 to 228 ns.
+
+Floating node after the window
+   A node between two off transistors in a boost branch made 3 of 10 trim samples at slow_cold fail
+   their operating point at 85 C. It and the PB2 copies are now held off after the window. Pulling the
+   NB copy nodes to VSS instead turned the line switch back on while its gate was still falling and
+   discharged NB1, so those pull-downs were removed.
 
 Reference kick lost
    The kick capacitor on IREF first discharged into a reference gate that was still pulled down. The
@@ -106,34 +211,29 @@ Operating points
 ----------------
 
 Slow cold start of the A nodes
-   With EN high from the first instant (no precharge), the A nodes charge from 1 uA sources into about
-   23 pF and need tens of microseconds to reach VCM. The default 10 us transient operating point stopped
-   on that ramp, in a state with the A nodes near 0.6 V, and the loop bench read 9 dB of loop gain. The
-   AC benches now take their operating point from a 60 us transient. In use, the precharge of A+ and A-
-   while EN is low avoids the ramp.
+   With EN high from the first instant (no precharge), the A nodes charge from 1 uA sources into the
+   node capacitance and need tens of microseconds to reach VCM. The default 10 us transient operating
+   point stopped on that ramp, in a state with the A nodes near 0.6 V, and the loop bench read 9 dB of
+   loop gain. The AC benches take their operating point from a 60 us transient. In use, the precharge of
+   A+ and A- while EN is low avoids the ramp, and the pin table requires EN low while VDD ramps.
+
+Direct operating point with nodesets
+   A direct operating point of the loop bench with every signal node set to VCM by .nodeset failed
+   gmin and source stepping and fell back to a 10 us transient that left the A nodes at 0.47 V (tt). The
+   AC benches keep the 60 us transient and print the node-A and output common-mode voltages they ran at
+   (acm_mv, ocm_mv), which match the pulse bench's settled values within a few millivolts.
 
 Settling at slow_cold
 ---------------------
 
-The duty-cycled pulse settles in 1.61 us at tt and 0.92 us at fast_hot but misses 2 us at slow_cold. At
-slow_cold the output's last approach follows the time constant of the gain-4 loop (crossover near
-0.39 MHz, 0.41 us), and the node-A differential voltage follows it too, so no slow internal node sets the
-tail; the wake-up before it is longest at that corner. The gain-4 loop crosses at a quarter of the
-unity-gain crossover, which the 10 dB gain-margin row at fast_hot holds near 1.7 MHz. The first attempt's figure comes from a whole `signoff run
-signoff/diecoa.toml`, the two others from `signoff sim signoff/diecoa.toml pulse --corner slow_cold` on a
-copy of the project with the change applied, and the third is confirmed by the fresh-clone `.ci/run` of
-commit aefca7c:
-
-1. Node-A capacitance of 3 x 7.8 pF a node: 2.19 us (and 10.8 dB of gain margin at fast_hot).
-2. The same with the input stage's hold capacitor left floating in power-down instead of precharged to
-   VDD: 2.23 us, so the hold node's recovery is not the cause.
-3. Node-A capacitance of 3 x 7.4 pF a node: 2.07 us (10.3 dB at fast_hot). This is the netlist as it
-   stands.
-
-A node-A capacitance of 3 x 7.0 pF would cross faster but left 9.8 dB at fast_hot. Meeting both rows
-needs the non-dominant poles higher (the regulated input pole with the photodiode, near 9 MHz, and the
-mirror poles near 15 to 25 MHz), so that the unity-gain loop can cross near 2 MHz with 10 dB of gain
-margin. The row stays on the pending list with its best figure.
+The first circuit settled in 1.61 us at tt and 0.92 us at fast_hot but in 2.07 us at slow_cold, judged
+on a second pulse. The output's last approach followed the gain-4 loop (crossover near 0.39 MHz), whose
+crossover the 10 dB gain-margin row held near a quarter of 1.7 MHz. Three attempts with the node-A
+capacitance (3 x 7.8 pF: 2.19 us, the hold capacitor floating in power-down: 2.23 us, 3 x 7.4 pF: 2.07 us)
+did not meet the row, so the non-dominant poles were moved instead: the regulated input pole with the
+photodiode from 9 to 16 to 20 MHz, the mirror poles from 15 to 25 MHz to above 40 MHz, and then the
+node-A capacitance from 22.2 to 12 pF. The unity-gain loop now crosses near 2.7 MHz with 14.9 dB or more
+of gain margin, and both pulses settle in 1.07 to 1.13 us at the three corners.
 
 Benches
 -------
@@ -148,6 +248,10 @@ Open-loop CMRR bench
    settle (the loop stays open through the whole transient) and the runs did not finish in 25 minutes.
    The bench now closes the unity-gain loop and takes the ratio of the differential and common-mode
    responses, which share the same 1 + T.
+
+Overload staircase started too early
+   The first level of the overload staircase ended 2 us after EN, while the held DAC line of the time
+   was still waking, so the small-signal gain read 1.5 instead of 4. The staircase starts 5 us after EN.
 
 Trim search run time
    Each operating point of the search came from a 60 us transient, about 2 minutes under load. The
