@@ -1,20 +1,16 @@
-.subckt input_stage INP INN XP XN VCM NB1 EN ENB VDD VSS
+.subckt input_stage INP INN XP XN VCM NB1 PBIAS NTAIL EN ENB VDD VSS
 * sink line
-* nb1 carries only the sink diode, the sinks and the leg, so that the boosted 2 uA from the bias
-* block settles it within 0.3 us. the tails have their own line below.
+* nb1 carries only the sink diode and the sinks. pbias and ntail are fed by the bias block on
+* their own lines, so that no line of this block waits for another to land.
 XMB NB1 NB1 DIODESRC VSS sg13_hv_nmos w=1.71u l=4u ng=2 ; 2 uA diode, one finger a microampere like the sinks
 XRB DIODESRC VSS VSS rppd w=0.5u l=288.46u ; 150 kohm, 0.3 V like every copy
 XMBD NB1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; power-down pull-down
-XMBL PBIAS NB1 LEGSRC VSS sg13_hv_nmos w=3.42u l=4u ng=4 ; 4 uA into the pmos diode, wakes pbias fast
-XRBL LEGSRC VSS VSS rppd w=0.5u l=144.23u ; 75 kohm
 XCWB NB1 VSS cparasitic c=20f
 
 * pmos line
 XMBP PBIAS PBIAS PDIODESRC VDD sg13_hv_pmos w=3.79u l=2u ng=4 ; 4 uA diode, finger as xm3
 XRBP VDD PDIODESRC VSS rppd w=0.5u l=144.23u ; 75 kohm
 XMBU PBIAS EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 ; power-down pull-up
-XMBF NTAIL PBIAS FEEDSRC VDD sg13_hv_pmos w=0.95u l=2u ng=1 ; 1 uA into the tail diode
-XRBF VDD FEEDSRC VSS rppd w=0.5u l=576.92u ; 300 kohm
 XCWPB PBIAS VSS cparasitic c=20f
 
 * tail line

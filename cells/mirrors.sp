@@ -1,4 +1,4 @@
-.subckt mirrors XP XN AP AN ACM PB1 NB2 EN ENB VDD VSS
+.subckt mirrors XP XN AP AN ACM PB1 VPC EN ENB VDD VSS
 * xp mirror
 * the rppd degeneration sets the matching at dc, and the cmim across it lifts the mirror's
 * transconductance above about 2 MHz, where the loop crosses, so the mirror poles move out.
@@ -71,17 +71,14 @@ XMR2 PB1 PB1 VDD VDD sg13_hv_pmos w=1.96u l=4u ng=1 ; line diode unit
 XMR3 VNC PB1 VDD VDD sg13_hv_pmos w=1.96u l=4u ng=1 ; 1 uA into the vnc stack
 XMSN1 VNC VNC SNC VSS sg13_hv_nmos w=0.41u l=2u ng=1 ; two diodes cover vgs, degeneration and vdsat
 XMSN2 SNC SNC VSS VSS sg13_hv_nmos w=0.41u l=2u ng=1 ; lower diode of the vnc stack
-XMB1 NB2 NB2 VSS VSS sg13_hv_nmos w=3.01u l=2u ng=1 ; line diode, small for a fast wake-up
-XMB2 VPC NB2 VSS VSS sg13_hv_nmos w=3.01u l=2u ng=1 ; 2 uA out of the vpc stack
-XMSP1 SPC SPC VDD VDD sg13_hv_pmos w=9.38u l=1u ng=2 ; upper diode of the vpc stack
-XMSP2 VPC VPC SPC VDD sg13_hv_pmos w=9.38u l=1u ng=2 ; two diodes cover vsg, degeneration and vdsat
+XMSP1 SPC SPC VDD VDD sg13_hv_pmos w=8.86u l=1u ng=2 ; upper diode of the vpc stack, 2 uA sunk by the bias block
+XMSP2 VPC VPC SPC VDD sg13_hv_pmos w=8.86u l=1u ng=2 ; two diodes cover vsg, degeneration and vdsat, gm/ID 12.75 keeps vpc at its level
 
 * power-down
 XMXP1 PB1 EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; pb1 high
 XMXP2 VPC EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; pmos cascodes off
 XMXP3 XP EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; xp mirror off
 XMXP4 XN EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; xn mirror off
-XMXN1 NB2 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; nb2 low
 XMXN2 VNC ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; nmos cascodes off
 XMXN3 YP ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; yp mirror off
 XMXN4 YN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; yn mirror off
@@ -104,7 +101,6 @@ XCW2 XN VSS cparasitic c=30f ; input route from the input stage
 XCW3 AP VSS cparasitic c=40f ; node a route to the output stage and cmfb
 XCW4 AN VSS cparasitic c=40f ; node a route to the output stage and cmfb
 XCW5 PB1 VSS cparasitic c=20f ; bias line
-XCW6 NB2 VSS cparasitic c=20f ; bias line
 XCW7 VPC VSS cparasitic c=20f ; cascode gate line
 XCW8 VNC VSS cparasitic c=20f ; cascode gate line
 .ends mirrors
