@@ -33,14 +33,14 @@ XMB2BA PB2_MID NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; PB2 1 uA unit
 XMB2TA PB2 NREF PB2_MID VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; self-cascode top for compliance
 XMB2BB PB2_MID NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; PB2 1 uA unit
 XMB2TB PB2 NREF PB2_MID VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; self-cascode top for compliance
-XMB3BA PB3_MID NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; PB3 1 uA unit
-XMB3TA PB3 NREF PB3_MID VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; self-cascode top for compliance
-XMB3BB PB3_MID NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; PB3 1 uA unit
-XMB3TB PB3 NREF PB3_MID VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; self-cascode top for compliance
-XMB3BC PB3_MID NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; PB3 1 uA unit
-XMB3TC PB3 NREF PB3_MID VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; self-cascode top for compliance
-XMB3BD PB3_MID NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; PB3 1 uA unit
-XMB3TD PB3 NREF PB3_MID VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; self-cascode top for compliance
+XMB3BA PB3_MID NREF VSS VSS sg13_hv_nmos w=1.33u l=3u ng=1 ; PB3 unit, 1.02 uA puts pbias at the level xm3 is sized for
+XMB3TA PB3 NREF PB3_MID VSS sg13_hv_nmos w=3.21u l=2u ng=1 ; self-cascode top for compliance
+XMB3BB PB3_MID NREF VSS VSS sg13_hv_nmos w=1.33u l=3u ng=1 ; PB3 unit, 1.02 uA puts pbias at the level xm3 is sized for
+XMB3TB PB3 NREF PB3_MID VSS sg13_hv_nmos w=3.21u l=2u ng=1 ; self-cascode top for compliance
+XMB3BC PB3_MID NREF VSS VSS sg13_hv_nmos w=1.33u l=3u ng=1 ; PB3 unit, 1.02 uA puts pbias at the level xm3 is sized for
+XMB3TC PB3 NREF PB3_MID VSS sg13_hv_nmos w=3.21u l=2u ng=1 ; self-cascode top for compliance
+XMB3BD PB3_MID NREF VSS VSS sg13_hv_nmos w=1.33u l=3u ng=1 ; PB3 unit, 1.02 uA puts pbias at the level xm3 is sized for
+XMB3TD PB3 NREF PB3_MID VSS sg13_hv_nmos w=3.21u l=2u ng=1 ; self-cascode top for compliance
 XMVBA VPC_MID NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; VPC 1 uA unit
 XMVTA VPC NREF VPC_MID VSS sg13_hv_nmos w=3.15u l=2u ng=1 ; self-cascode top for compliance
 XMVBB VPC_MID NREF VSS VSS sg13_hv_nmos w=1.31u l=3u ng=1 ; VPC 1 uA unit
