@@ -28,9 +28,9 @@ METAL3_TEXT = (30, 25)
 
 POWER = ("VSS", "VDD")
 TRACK_WIDTH = {"power": 0.8, "signal": 0.3}
-TRACK_GAP = 0.5
+TRACK_GAP = 1.0
 COLUMN_WIDTH = {"power": 2.0, "signal": 0.4}
-COLUMN_GAP = 0.8
+COLUMN_GAP = 1.2
 UNIT_GAP = 1.0
 BLOCK_GAP = 2.5
 SEGMENT_GAP = 1.2
@@ -48,6 +48,10 @@ MATCHED_MOS = [
     (("XM3P", "XM3N"), 5),
     (("XMA3P", "XMA4P", "XMA3N", "XMA4N"), 1),
 ]
+# the regulation amplifiers' output and mirror nodes set their poles, so the blocks on them
+# sit at the channel end of the rows nearest each other and their columns come first
+CRITICAL = ("GATEP", "GATEN", "MIRRORP", "MIRRORN")
+
 MATCHED_RESISTORS = [
     ("XR1P", "XR1N"),
     ("XR3P", "XR3N"),
@@ -65,6 +69,7 @@ def box(cell, layer, x1, y1, x2, y2):
 
 
 def square(cell, layer, x, y, size):
+    x, y = snap(x), snap(y)
     box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
@@ -334,6 +339,10 @@ def resistors(kit, devices, count):
 
 # rows
 
+def critical(block):
+    return int(any(pin[0] in CRITICAL for pin in block.pins))
+
+
 def fill_rows(blocks, gap):
     rows, current, width = [], [], 0.0
     for block in blocks:
@@ -348,7 +357,7 @@ def fill_rows(blocks, gap):
 
 
 class Row:
-    def __init__(self, kind, blocks, gap):
+    def __init__(self, kind, blocks, gap, kit):
         self.kind = kind
         self.content = Block()
         x = 0.0
@@ -361,6 +370,31 @@ class Row:
         if len(bulks) > 1:
             raise ValueError(f"a {kind} row mixes bulk nets {sorted(bulks)}")
         self.bulk = bulks.pop()
+        if kind == "nmos":
+            self.add_ties(kit)
+
+    def add_ties(self, kit):
+        # tie pieces between the gate bars and the gate tracks, in the gaps that the gate
+        # stubs leave, so that no device is more than its finger width from a tie
+        height = 0.78
+        stubs = sorted(x for net, x, y, side, style in self.content.pins if side == "bottom")
+        edges = [-1.0] + stubs + [self.content.width + 1.0]
+        top = -1.3
+        for left, right in zip(edges, edges[1:]):
+            start = snap(left + (0.7 if left in stubs else 0.0))
+            end = snap(right - (0.7 if right in stubs else 0.0))
+            length = snap(end - start)
+            if length < 1.0:
+                continue
+            cell = kit.cell("ptap1", w=um(length), l=um(height))
+            self.content.references.append((cell, start, top - height))
+            self.content.pins.append((self.bulk, (start + end) / 2, top - height / 2, "bottom", "m1"))
+
+    def align(self, right):
+        shifted = Block()
+        shifted.place(self.content, right - self.content.width)
+        shifted.width = right
+        self.content = shifted
 
 
 def assign_tracks(pins, side, columns):
@@ -429,6 +463,7 @@ def draw_row(top, kit, row, y0, columns, column_points):
         result[side] = y0 + y - sign * TRACK_GAP
 
         for net, x, start, _, style in pins:
+            x = snap(x)
             ty = y0 + track_of[net]
             if style == "m1":
                 low, high = sorted((y0 + start, ty))
@@ -444,24 +479,27 @@ def draw_row(top, kit, row, y0, columns, column_points):
                 via_stack(top, x, ty, 3)
 
     # substrate or well ties below the bottom tracks
-    if row.kind in ("nmos", "pmos", "resistor"):
-        length = snap(content.width + 2.0)
-        height = 0.78 if row.kind != "pmos" else 1.0
-        tie = kit.cell("ptap1" if row.kind != "pmos" else "ntap1", w=um(length), l=um(height))
-        tie_top = result["bottom"] - 0.8
-        tie_bottom = tie_top - height
-        top.add(gdstk.Reference(tie, (snap(-1.0), snap(tie_bottom))))
-        middle = tie_bottom + height / 2
-        column_x = columns[row.bulk][0]
-        box(top, METAL1, -1.0 + 0.3, middle - 0.25, column_x + 0.3, middle + 0.25)
-        square(top, VIA1, column_x, middle, 0.19)
-        square(top, METAL2, column_x, middle, 0.4)
-        square(top, VIA2, column_x, middle, 0.19)
-        column_points[row.bulk].append(middle)
+    if row.kind in ("resistor", "pmos"):
+        height = 0.78 if row.kind == "resistor" else 1.0
+        tie_bottom = result["bottom"] - 0.8 - height
+        draw_tie(top, kit, row, tie_bottom, height, columns, column_points)
         result["bottom"] = tie_bottom
         if row.kind == "pmos":
-            box(top, NWELL, -1.6, tie_bottom - 0.6, content.width + 1.6, y0 + device_top + 0.8)
+            box(top, NWELL, -1.6, tie_bottom - 0.6, row.content.width + 1.6, y0 + device_top + 0.8)
     return result
+
+
+def draw_tie(top, kit, row, bottom, height, columns, column_points):
+    pcell = "ptap1" if row.kind != "pmos" else "ntap1"
+    tie = kit.cell(pcell, w=um(snap(row.content.width + 2.0)), l=um(height))
+    top.add(gdstk.Reference(tie, (snap(-1.0), snap(bottom))))
+    middle = bottom + height / 2
+    column_x = columns[row.bulk][0]
+    box(top, METAL1, -1.0 + 0.3, middle - 0.25, column_x + 0.3, middle + 0.25)
+    square(top, VIA1, column_x, middle, 0.19)
+    square(top, METAL2, column_x, middle, 0.4)
+    square(top, VIA2, column_x, middle, 0.19)
+    column_points[row.bulk].append(middle)
 
 
 def build(netlist, cell_name, output):
@@ -499,10 +537,18 @@ def build(netlist, cell_name, output):
     rows = []
     for kind, gap in (("cap", CAP_GAP), ("resistor", BLOCK_GAP), ("nmos", BLOCK_GAP), ("pmos", BLOCK_GAP)):
         blocks = groups[kind]
+        blocks = sorted(blocks, key=critical)
         if kind == "pmos":
-            blocks = sorted(blocks, key=lambda b: b.bulk)
-        for members in fill_rows(blocks, gap):
-            rows.append(Row(kind, members, gap))
+            blocks = sorted(blocks, key=lambda b: (b.bulk, -critical(b)))
+        kind_rows = [sorted(members, key=critical) for members in fill_rows(blocks, gap)]
+        if kind == "pmos":
+            kind_rows.sort(key=lambda members: -max(critical(b) for b in members))
+        rows.extend(Row(kind, members, gap, kit) for members in kind_rows)
+
+    # rows end at the channel
+    right = max(row.content.width for row in rows)
+    for row in rows:
+        row.align(right)
 
     # one metal3 column a net that leaves its row side, and one a port
     places = {}
@@ -515,8 +561,8 @@ def build(netlist, cell_name, output):
     for port in ports:
         if port not in places:
             raise ValueError(f"port {port} has no device")
-    ordered = [n for n in POWER if n in global_nets] + [n for n in ports if n not in POWER] + sorted(
-        n for n in global_nets if n not in ports)
+    ordered = [n for n in CRITICAL if n in global_nets] + [n for n in POWER if n in global_nets]
+    ordered += [n for n in ports if n not in ordered] + sorted(n for n in global_nets if n not in ordered + ports)
     x = max(row.content.width for row in rows) + 4.0
     columns = {}
     for net in ordered:
