@@ -36,17 +36,17 @@ BLOCK_GAP = 2.5
 SEGMENT_GAP = 1.2
 CAP_GAP = 4.0
 ROW_GAP = 2.0
-ROW_WIDTH = 200.0
+ROW_WIDTH = 165.0
 SEGMENT_LENGTH = 40.0
 
-# matched sets: instances, fingers a unit
+# matched sets: instances, fingers a unit, rows
 MATCHED_MOS = [
-    (("XM1P", "XM1N"), 5),
-    (("XM2P", "XM2N"), 2),
-    (("XMTP", "XMTN"), 4),
-    (("XMA1P", "XMA2P", "XMA1N", "XMA2N"), 2),
-    (("XM3P", "XM3N"), 5),
-    (("XMA3P", "XMA4P", "XMA3N", "XMA4N"), 1),
+    (("XM1P", "XM1N"), 5, 2),
+    (("XM2P", "XM2N"), 2, 1),
+    (("XMTP", "XMTN"), 4, 1),
+    (("XMA1P", "XMA2P", "XMA1N", "XMA2N"), 2, 1),
+    (("XM3P", "XM3N"), 5, 1),
+    (("XMA3P", "XMA4P", "XMA3N", "XMA4N"), 1, 1),
 ]
 # the regulation amplifiers' output and mirror nodes set their poles, so the blocks on them
 # sit at the channel end of the rows nearest each other and their columns come first
@@ -198,6 +198,7 @@ class Block:
         self.boxes = []
         self.pins = []
         self.width = 0.0
+        self.anchored = False
 
     def place(self, other, dx):
         for cell, x, y in other.references:
@@ -220,7 +221,7 @@ def mos_unit(kit, kind, finger_width, length, fingers, drain, gate, source):
         x = (strip[0][0] + strip[1][0]) / 2
         unit.pins.append((source if index % 2 == 0 else drain, x, strip[1][1], "top", "m1"))
 
-    # gate bar below the channel, as in the kit's own gate contact
+    # gate bar below the channel
     fingers_x = [(b[0][0] + b[1][0]) / 2 for b in shapes(cell, GATPOLY)]
     poly = shapes(cell, GATPOLY)
     unit.boxes.append((GATPOLY, poly[0][0][0], -0.80, poly[-1][1][0], -0.18))
@@ -251,11 +252,10 @@ def cap_block(kit, device):
     block = Block()
     block.references.append((cell, -plate[0][0], -plate[0][1]))
     block.width = plate[1][0] - plate[0][0]
-    top_edge = plate[1][1] - plate[0][1] + 1.5
-    block.pins.append((device.nets[0], 0.25 * block.width, top_edge, "top", "topmetal1"))
-    block.pins.append((device.nets[1], 0.75 * block.width, top_edge, "top", "metal5"))
-    block.plate_top = shapes(cell, TOPMETAL1)[0][1][1] - plate[0][1]
-    block.metal5_top = plate[1][1] - plate[0][1]
+    # the stacks start 1.5 um above the bottom plate to clear its wide-metal spacing
+    start = plate[1][1] - plate[0][1] + 1.5
+    block.pins.append((device.nets[0], 0.25 * block.width, start, "top", "topmetal1"))
+    block.pins.append((device.nets[1], 0.75 * block.width, start, "top", "metal5"))
     return block
 
 
@@ -266,7 +266,7 @@ def pattern(count, units):
     return (order + order[::-1]) * (units // 2)
 
 
-def matched_mos(kit, devices, fingers_per_unit):
+def matched_mos(kit, devices, fingers_per_unit, rows):
     first = devices[0]
     kind = first.kind
     length = micron(first.params["l"])
@@ -280,25 +280,35 @@ def matched_mos(kit, devices, fingers_per_unit):
     finger_width = snap(micron(first.params["w"]) / fingers)
     bulk = first.nets[3]
 
-    block = Block()
-    sequence = ["dummy"] + pattern(len(devices), fingers // fingers_per_unit) + ["dummy"]
-    x = 0.0
-    for item in sequence:
-        if item == "dummy":
-            unit = mos_unit(kit, kind, finger_width, length, 1, bulk, bulk, bulk)
-        else:
-            drain, gate, source, _ = devices[item].nets
-            unit = mos_unit(kit, kind, finger_width, length, fingers_per_unit, drain, gate, source)
-        block.place(unit, x)
-        x += unit.width + UNIT_GAP
-    block.width = x - UNIT_GAP
+    # two rows take ABBA over BAAB, and line up at the left edge of their rows
+    units = fingers // fingers_per_unit
+    if units % rows:
+        raise ValueError(f"{first.name}: {units} units do not split into {rows} rows")
+    half = pattern(len(devices), units // rows)
+    sequences = [half] if rows == 1 else [half, [len(devices) - 1 - item for item in half]]
 
-    # one thick-oxide area over the set, because the units sit closer than its spacing
-    (x1, y1), (x2, y2) = unit.oxide
-    block.boxes.append((THICKGATEOX, x1, y1, block.width + (x2 - unit.width), y2))
-    block.kind = kind
-    block.bulk = bulk
-    return block
+    blocks = []
+    for sequence in sequences:
+        block = Block()
+        x = 0.0
+        for item in ["dummy"] + sequence + ["dummy"]:
+            if item == "dummy":
+                unit = mos_unit(kit, kind, finger_width, length, 1, bulk, bulk, bulk)
+            else:
+                drain, gate, source, _ = devices[item].nets
+                unit = mos_unit(kit, kind, finger_width, length, fingers_per_unit, drain, gate, source)
+            block.place(unit, x)
+            x += unit.width + UNIT_GAP
+        block.width = x - UNIT_GAP
+
+        # one thick-oxide area over the set, because the units sit closer than its spacing
+        (x1, y1), (x2, y2) = unit.oxide
+        block.boxes.append((THICKGATEOX, x1, y1, block.width + (x2 - unit.width), y2))
+        block.kind = kind
+        block.bulk = bulk
+        block.anchored = rows > 1
+        blocks.append(block)
+    return blocks
 
 
 def single_mos(kit, device):
@@ -343,34 +353,50 @@ def critical(block):
     return int(any(pin[0] in CRITICAL for pin in block.pins))
 
 
-def fill_rows(blocks, gap):
-    rows, current, width = [], [], 0.0
-    for block in blocks:
-        if current and width + gap + block.width > ROW_WIDTH:
-            rows.append(current)
-            current, width = [], 0.0
-        width += (gap if current else 0.0) + block.width
-        current.append(block)
-    if current:
-        rows.append(current)
-    return rows
+def fill_rows(blocks, gap, critical_last):
+    # a stacked half opens a row, critical blocks share rows only with the blocks that fit
+    # nowhere else, and every block takes the first row it fits in
+    def width(row):
+        return sum(block.width for block in row) + gap * (len(row) - 1)
+
+    rows = [[block] for block in blocks if block.anchored]
+    critical_rows = []
+    for block in sorted((b for b in blocks if not b.anchored), key=critical, reverse=True):
+        pool = critical_rows if critical(block) else rows + critical_rows
+        for row in pool:
+            if width(row) + gap + block.width <= ROW_WIDTH:
+                row.append(block)
+                break
+        else:
+            (critical_rows if critical(block) else rows).append([block])
+    return rows + critical_rows if critical_last else critical_rows + rows
 
 
 class Row:
-    def __init__(self, kind, blocks, gap, kit):
+    def __init__(self, kind, blocks, gap):
         self.kind = kind
-        self.content = Block()
-        x = 0.0
-        for block in blocks:
-            self.content.place(block, x)
-            x += block.width + gap
-        self.content.width = x - gap
         self.blocks = blocks
+        self.gap = gap
+        self.width = sum(block.width for block in blocks) + gap * (len(blocks) - 1)
         bulks = {block.bulk for block in blocks}
         if len(bulks) > 1:
             raise ValueError(f"a {kind} row mixes bulk nets {sorted(bulks)}")
         self.bulk = bulks.pop()
-        if kind == "nmos":
+
+    def build(self, kit, right):
+        # anchored blocks from the left edge, the rest against the channel with critical ones last
+        self.content = Block()
+        x = 0.0
+        for block in (b for b in self.blocks if b.anchored):
+            self.content.place(block, x)
+            x += block.width + self.gap
+        rest = sorted((b for b in self.blocks if not b.anchored), key=critical)
+        x = right - sum(block.width for block in rest) - self.gap * (len(rest) - 1)
+        for block in rest:
+            self.content.place(block, x)
+            x += block.width + self.gap
+        self.content.width = right
+        if self.kind == "nmos":
             self.add_ties(kit)
 
     def add_ties(self, kit):
@@ -378,7 +404,7 @@ class Row:
         # stubs leave, so that no device is more than its finger width from a tie
         height = 0.78
         stubs = sorted(x for net, x, y, side, style in self.content.pins if side == "bottom")
-        edges = [-1.0] + stubs + [self.content.width + 1.0]
+        edges = [-2.0] + stubs + [self.content.width + 2.0]
         top = -1.3
         for left, right in zip(edges, edges[1:]):
             start = snap(left + (0.7 if left in stubs else 0.0))
@@ -390,14 +416,8 @@ class Row:
             self.content.references.append((cell, start, top - height))
             self.content.pins.append((self.bulk, (start + end) / 2, top - height / 2, "bottom", "m1"))
 
-    def align(self, right):
-        shifted = Block()
-        shifted.place(self.content, right - self.content.width)
-        shifted.width = right
-        self.content = shifted
 
-
-def assign_tracks(pins, side, columns):
+def assign_tracks(pins, columns):
     # left-edge packing: nets whose spans do not overlap share a track
     spans = {}
     for net, x, *_ in pins:
@@ -446,7 +466,7 @@ def draw_row(top, kit, row, y0, columns, column_points):
     for side, pins, edge, sign in (("top", top_pins, device_top, 1), ("bottom", bottom_pins, device_bottom, -1)):
         if not pins:
             continue
-        tracks, spans = assign_tracks(pins, side, columns)
+        tracks, spans = assign_tracks(pins, columns)
         y = edge + sign * 0.8
         track_of = {}
         for track in tracks:
@@ -510,10 +530,10 @@ def build(netlist, cell_name, output):
 
     used = set()
     groups = {"nmos": [], "pmos": [], "resistor": [], "cap": []}
-    for names, fingers_per_unit in MATCHED_MOS:
+    for names, fingers_per_unit, rows in MATCHED_MOS:
         members = [by_name[name] for name in names]
-        block = matched_mos(kit, members, fingers_per_unit)
-        groups[block.kind].append(block)
+        for block in matched_mos(kit, members, fingers_per_unit, rows):
+            groups[block.kind].append(block)
         used.update(names)
     for names in MATCHED_RESISTORS:
         members = [by_name[name] for name in names]
@@ -536,19 +556,16 @@ def build(netlist, cell_name, output):
 
     rows = []
     for kind, gap in (("cap", CAP_GAP), ("resistor", BLOCK_GAP), ("nmos", BLOCK_GAP), ("pmos", BLOCK_GAP)):
+        # critical rows go last among the nmos rows and first among the pmos rows, so that they meet
         blocks = groups[kind]
-        blocks = sorted(blocks, key=critical)
-        if kind == "pmos":
-            blocks = sorted(blocks, key=lambda b: (b.bulk, -critical(b)))
-        kind_rows = [sorted(members, key=critical) for members in fill_rows(blocks, gap)]
-        if kind == "pmos":
-            kind_rows.sort(key=lambda members: -max(critical(b) for b in members))
-        rows.extend(Row(kind, members, gap, kit) for members in kind_rows)
+        for bulk in dict.fromkeys(block.bulk for block in blocks):
+            same = [block for block in blocks if block.bulk == bulk]
+            rows.extend(Row(kind, members, gap) for members in fill_rows(same, gap, kind != "pmos"))
 
     # rows end at the channel
-    right = max(row.content.width for row in rows)
+    right = max(row.width for row in rows)
     for row in rows:
-        row.align(right)
+        row.build(kit, right)
 
     # one metal3 column a net that leaves its row side, and one a port
     places = {}
