@@ -573,7 +573,7 @@ def build(netlist, cell_name, output):
         for net, _, _, side, _ in row.content.pins:
             places.setdefault(net, set()).add((row_index, side))
         if row.kind != "cap":
-            places.setdefault(row.bulk, set()).update({(row_index, "tie")})
+            places.setdefault(row.bulk, set()).add((row_index, "tie"))
     global_nets = [net for net in places if len(places[net]) > 1 or net in ports]
     for port in ports:
         if port not in places:
@@ -594,6 +594,7 @@ def build(netlist, cell_name, output):
     column_points = {net: [] for net in columns}
     y = 0.0
     for row in rows:
+        # a dry run gives the row's extent
         trial = gdstk.Cell("trial")
         extent = draw_row(trial, kit, row, 0.0, columns, {net: [] for net in columns})
         y0 = y - extent["bottom"]
