@@ -21,15 +21,10 @@ cells: cells/feedback.sp
 cells/feedback.sp: cells/feedback.py
 	$(PYTHON) cells/feedback.py
 
-layout: build/gds/input_stage.gds build/schematic/input_stage.sp
+layout: build/gds/input_stage.gds
 
 build/gds/input_stage.gds: layout/input_stage.py cells/input_stage.sp build/deps.stamp
 	$(PYTHON) layout/input_stage.py --netlist cells/input_stage.sp --out $@
-
-# the drawn block is compared without its estimated wire loads
-build/schematic/input_stage.sp: cells/input_stage.sp
-	mkdir -p $(@D)
-	grep -v -w cparasitic $< > $@
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/input_stage.gds doc/input_stage_layout.png

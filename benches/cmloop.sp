@@ -13,9 +13,9 @@ Cpd INP INN 20p
 Ipd INN INP 0.1u
 
 * the amplifier opened at OCM and ACM for the probes, in its gain-4 network
-Xbias IREF EN VCM AP AN ENB NB1 NB2 NB3 NB4 PB1 PB2 NBT VDD 0 bias
-Xin INP INN XP XN VCM NB1 EN ENB VDD 0 input_stage
-Xmir XP XN AP AN ACM PB1 NB2 EN ENB VDD 0 mirrors
+Xbias IREF EN VCM AP AN ENB NB1 NB3 NB4 NB5 PB1 PB2 PB3 VPC NBT VDD 0 bias
+Xin INP INN XP XN VCM NB1 PB3 NB5 EN ENB VDD 0 input_stage
+Xmir XP XN AP AN ACM PB1 VPC EN ENB VDD 0 mirrors
 Xout AP AN OUTP OUTN FBP FBN OCM PB2 NB3 EN ENB VDD 0 output_stage
 Xcm OUTP OUTN AP AN VCM OCMD ACMD NB4 EN ENB VDD 0 cmfb
 Xdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 INP INN NBT EN ENB VDD 0 trim_dac

@@ -8,8 +8,10 @@ Venb enb 0 0
 Vmid mid 0 {vdd/2}
 Rmid mid vcm 1k
 Ibias vdd nb1 2u
+Ipbias pbias vss 4u
+Itail vdd ntail 1u
 
-XDUT inp inn xp xn vcm nb1 en enb vdd vss input_stage
+XDUT inp inn xp xn vcm nb1 pbias ntail en enb vdd vss input_stage
 
 * mirror input devices as loads, with ammeters
 Vxp load_p xp 0

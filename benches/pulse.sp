@@ -33,9 +33,9 @@ Xln LN VCM 0 adc_load
 
 .control
 save i(Vmp) i(Vmn) i(Vdd) i(Viref) v(EN) v(VDD)
-save v(xdut.xcoa.nb1) v(xdut.xcoa.nb2) v(xdut.xcoa.nb3) v(xdut.xcoa.nb4) v(xdut.xcoa.nbt)
+save v(xdut.xcoa.nb1) v(xdut.xcoa.nb3) v(xdut.xcoa.nb4) v(xdut.xcoa.nbt)
 save v(xdut.xcoa.pb1) v(xdut.xcoa.pb2)
-save v(xdut.xcoa.xin.ntail) v(xdut.xcoa.xin.pbias) v(xdut.xcoa.xmir.vpc) v(xdut.xcoa.xmir.vnc)
+save v(xdut.xcoa.nb5) v(xdut.xcoa.pb3) v(xdut.xcoa.vpc) v(xdut.xcoa.xmir.vnc)
 save v(xdut.xcoa.xcm.pbias) v(xdut.xcoa.ap) v(xdut.xcoa.an) v(OUTP) v(OUTN) v(VCM)
 tran 2n 77u 0 10n
 set wr_singlescale
@@ -49,18 +49,17 @@ let ocm = (v(OUTP) + v(OUTN)) / 2 - v(VCM)
 
 * bias lines, nline_ referred to VSS and pline_ to VDD; nbt is the trim dac's unit gate line
 let nline_nb1 = v(xdut.xcoa.nb1)
-let nline_nb2 = v(xdut.xcoa.nb2)
 let nline_nb3 = v(xdut.xcoa.nb3)
 let nline_nb4 = v(xdut.xcoa.nb4)
 let nline_nbt = v(xdut.xcoa.nbt)
-let nline_tail = v(xdut.xcoa.xin.ntail)
+let nline_nb5 = v(xdut.xcoa.nb5)
 let nline_vnc = v(xdut.xcoa.xmir.vnc)
 let pline_pb1 = v(xdut.xcoa.pb1)
 let pline_pb2 = v(xdut.xcoa.pb2)
-let pline_input = v(xdut.xcoa.xin.pbias)
-let pline_vpc = v(xdut.xcoa.xmir.vpc)
+let pline_pb3 = v(xdut.xcoa.pb3)
+let pline_vpc = v(xdut.xcoa.vpc)
 let pline_cmfb = v(xdut.xcoa.xcm.pbias)
-wrdata pulse.txt dout idd en vdd acm ocm nline_nb1 nline_nb2 nline_nb3 nline_nb4 nline_nbt nline_tail nline_vnc
-+ pline_pb1 pline_pb2 pline_input pline_vpc pline_cmfb
+wrdata pulse.txt dout idd en vdd acm ocm nline_nb1 nline_nb3 nline_nb4 nline_nbt nline_nb5 nline_vnc
++ pline_pb1 pline_pb2 pline_pb3 pline_vpc pline_cmfb
 .endc
 .end

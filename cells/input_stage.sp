@@ -5,19 +5,16 @@
 XMB NB1 NB1 DIODESRC VSS sg13_hv_nmos w=1.71u l=4u ng=2 ; 2 uA diode, one finger a microampere like the sinks
 XRB DIODESRC VSS VSS rppd w=0.5u l=288.46u ; 150 kohm, 0.3 V like every copy
 XMBD NB1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; power-down pull-down
-XCWB NB1 VSS cparasitic c=20f
 
 * pmos line
 XMBP PBIAS PBIAS PDIODESRC VDD sg13_hv_pmos w=3.79u l=2u ng=4 ; 4 uA diode, finger as xm3
 XRBP VDD PDIODESRC VSS rppd w=0.5u l=144.23u ; 75 kohm
 XMBU PBIAS EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 ; power-down pull-up
-XCWPB PBIAS VSS cparasitic c=20f
 
 * tail line
 XMBT NTAIL NTAIL TDIODESRC VSS sg13_hv_nmos w=0.84u l=2u ng=1 ; 1 uA diode, same length and finger as the tails
 XRBT TDIODESRC VSS VSS rppd w=0.5u l=576.92u ; 300 kohm
 XMBE NTAIL ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; power-down pull-down
-XCWT NTAIL VSS cparasitic c=20f
 
 * input sinks
 XM1P INP NB1 SINKSRCP VSS sg13_hv_nmos w=17.08u l=4u ng=20 ; 20 uA, long and degenerated for matching
@@ -85,9 +82,4 @@ XMRP INP EN VCM VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; input hold, pmos half
 XMQN INN ENB VCM VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; as XMQP
 XMRN INN EN VCM VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; as XMRP
 
-* wire loads
-XCWP INP VSS cparasitic c=50f
-XCWN INN VSS cparasitic c=50f
-XCWXP XP VSS cparasitic c=20f
-XCWXN XN VSS cparasitic c=20f
 .ends input_stage
