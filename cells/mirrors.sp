@@ -90,10 +90,11 @@ XCA3 AN VSS cap_cmim w=63.2u l=63.2u ; 6 pF
 XCA4 AN VSS cap_cmim w=63.2u l=63.2u ; 6 pF
 
 * node a clamp
-* the a nodes run apart by 1.4 v when the output clips, and slewing back from there kept the
-* output clipped for 6 us after an overload. each pmos sits in its own well on its source.
-XMQ1 AN AN AP AP sg13_hv_pmos w=2u l=0.45u ng=1 ; conducts once ap leads an by about 0.7 v
-XMQ2 AP AP AN AN sg13_hv_pmos w=2u l=0.45u ng=1 ; the other direction
+* the a nodes run 1.4 v apart when the output clips, and slewing back from there kept the output
+* clipped for 6 us after an overload. nmos in the substrate keep every junction reverse biased,
+* where a pmos in a well on its own source forward biases its drain into the well.
+XMQ1 AP AP AN VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; conducts once ap leads an by about 1 v
+XMQ2 AN AN AP VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; the other direction
 
 * wire loads
 XCW1 XP VSS cparasitic c=30f ; input route from the input stage

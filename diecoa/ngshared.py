@@ -37,9 +37,6 @@ class Spice:
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
-        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
-        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
-        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         printer, status, leave, running = self._callbacks
         self.lib.ngSpice_Init(printer, status, leave, None, None, running, None)
 
@@ -66,18 +63,8 @@ class Spice:
             raise SpiceError(f"no vector {name}")
         return info.contents.realdata[info.contents.length - 1]
 
-    def node_voltages(self):
-        """Every node voltage of the current plot, by name."""
-        plot = self.lib.ngSpice_CurPlot()
-        names = self.lib.ngSpice_AllVecs(plot)
-        voltages = {}
-        index = 0
-        while names[index]:
-            name = names[index].decode()
-            index += 1
-            if "#" in name or name.startswith(("i(", "@")) or name in ("v-sweep", "time", "frequency"):
-                continue
-            voltages[name] = self.value(f"{plot.decode()}.{name}")
-        if not voltages:
-            raise SpiceError("the plot holds no node voltages")
-        return voltages
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.realdata or info.contents.length < 2:
+            raise SpiceError(f"no vector {name}")
+        return [info.contents.realdata[index] for index in range(info.contents.length)]

@@ -10,6 +10,7 @@ import shutil
 import sys
 from pathlib import Path
 
+from .measure import mean_between
 from .ngshared import Spice, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +20,13 @@ CHECK_TEMPS = (-20.0, 27.0, 85.0)
 NOMINAL_GAIN = 4.0
 # a part whose own offset sits far from mid-code: 1 uA of differential input added by the bench
 FAR_OFFSET = 1e-6
+# each reading powers the part up from its power-down state, as the tester does, and averages the
+# output over the last microsecond; a direct operating point failed on some mismatch samples
+POWER_UP_STEP = "10n"
+POWER_UP_END = 12e-6
+POWER_UP_MAX_STEP = "20n"
+MEAN_WINDOW = 1e-6
+SETTLED_DRIFT = 2e-9
 
 
 class TrimError(Exception):
@@ -88,16 +96,24 @@ def _environment():
 
 
 def _measure(spice, code, temp, added=0.0):
+    """Output after a power-up at one code and temperature: the mean over the last microsecond."""
     # the bench's source carries half the differential input out of INN and into INP
     spice.command(f"alterparam added={added / 2:.6g}")
     spice.command(f"alterparam code={code}")
     spice.command("reset")
     spice.command(f"option temp={temp}")
-    spice.command("op")
+    spice.command(f"tran {POWER_UP_STEP} {POWER_UP_END} 0 {POWER_UP_MAX_STEP}")
     text = "".join(spice.log[-20:]).lower()
-    if any(mark in text for mark in ("aborted", "could not be simulated", "transient op failed")):
-        raise SpiceError(f"operating point failed at code {code}, {temp} C")
-    return spice.value("vmp#branch") - spice.value("vmn#branch")
+    if any(mark in text for mark in ("aborted", "could not be simulated", "timestep too small")):
+        raise SpiceError(f"the power-up failed at code {code}, {temp} C")
+    time = spice.vector("time")
+    out = [plus - minus for plus, minus in zip(spice.vector("vmp#branch"), spice.vector("vmn#branch"))]
+    settled = mean_between(time, out, POWER_UP_END - MEAN_WINDOW, POWER_UP_END)
+    earlier = mean_between(time, out, POWER_UP_END - 3 * MEAN_WINDOW, POWER_UP_END - 2 * MEAN_WINDOW)
+    if abs(settled - earlier) > SETTLED_DRIFT:
+        raise SpiceError(f"the output still moved {abs(settled - earlier) * 1e9:.1f} nA between the last "
+                         f"microseconds at code {code}, {temp} C")
+    return settled
 
 
 def simulator(deck):
@@ -106,22 +122,7 @@ def simulator(deck):
     spice = Spice()
     spice.command("set num_threads=1")
     spice.command(f"source {deck.name}")
-
-    # The A nodes need tens of microseconds to reach VCM from a cold start, so the first operating
-    # point comes from a long transient. Its node voltages then seed every later one as nodesets.
-    spice.command("optran 0 0 0 100n 60u 0")
-    first = _measure(spice, 32, TRIM_TEMP)
-    seeds = deck.with_name("nodeset.inc")
-    seeds.write_text("".join(f".nodeset v({name})={value:.6g}\n" for name, value in spice.node_voltages().items()))
-    seeded = deck.with_name("trim_seeded.sp")
-    lines = deck.read_text().splitlines()
-    seeded.write_text("\n".join(lines[:-1] + [f".include {seeds.name}", lines[-1], ""]))
-    spice.command(f"source {seeded.name}")
-    cache = {(32, TRIM_TEMP, 0.0): _measure(spice, 32, TRIM_TEMP)}
-    # the same sample must come back after loading the seeded deck
-    if abs(cache[32, TRIM_TEMP, 0.0] - first) > 1e-9 + 1e-3 * abs(first):
-        raise SpiceError(f"the seeded deck gives {cache[32, TRIM_TEMP, 0.0]:.4g} A at code 32, "
-                         f"the first run {first:.4g} A")
+    cache = {}
 
     def output(code, temp, added=0.0):
         if (code, temp, added) not in cache:
