@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reading and hand calculation, and a second set
-of cases was read against the plan later. Each row gives the failing case, its severity, the fix and the
-bench or test that covers it. Figures quoted here come from the fresh-clone `.ci/run` of commit
-aefca7c (`signoff run signoff/diecoa.toml`), except where a row says that a figure is a hand calculation
-or comes from a block run outside the project's benches.
+of cases was read against the plan later (rows R1 to R13). The first circuit was then reviewed from its
+netlists and waveforms (C1 to C8), the changed benches by reading (P1 to P5), and the changed
+architecture (doc/architecture.rst, read with the specification alone, by reading, hand calculation and
+single-device runs of the kit) once more (F1 to F8). Each row gives the failing case, its severity, the
+fix and the bench or test that covers it. Figures quoted in the fix column come from `signoff sim
+signoff/diecoa.toml BENCH --corner CORNER` on the netlists of commit 2e1c9d0 unless the row names
+another run, and the README's table gives the figures of the fresh-clone `.ci/run`.
 
 .. list-table::
    :header-rows: 1
@@ -79,9 +82,10 @@ or comes from a block run outside the project's benches.
      - Bias lines of large gates charged from 1 to 2 uA wake in 0.6 to 1 us, and a 20 nA DAC line in
        microseconds; a bench at mid-code cannot see the DAC.
      - high
-     - Bias lines are currents of 2 uA (1 uA for the DAC) into small local diodes, and every bench runs
-       at TRIM = 16.
-     - pulse.settle_us at every corner (row settling_time)
+     - Bias lines are currents of 1 to 4 uA into local diodes, landed by drivers during a wake-up window
+       (row C1). Every bench runs at TRIM = 16, and the pulse is also run at TRIM = 63.
+     - pulse.settle_us and pulse_full.settle_us at every corner (rows settling_time,
+       settling_full_code)
    * - R11
      - IREF sunk through power-down is 5 uA from the receiver's supply, and a bench that counts VDD
        alone hides it.
@@ -92,7 +96,8 @@ or comes from a block run outside the project's benches.
    * - R12
      - A 2.5% mismatch of the 20 nA DAC units moves the step near mid-code by 8 nA.
      - medium
-     - Units sized for about 2.5% matching.
+     - Units of 10.6 um2 match to about 4%, which the wake-up of their line needed (row C1); the
+       residual after trim stays within the row over the samples.
      - trim.offset_after_na over 10 samples
    * - R13
      - A noise estimate asked for 0.9 Mohm of rsil; the network's noise 8kT/(R1 + R2) to 100 kHz is
@@ -104,28 +109,180 @@ or comes from a block run outside the project's benches.
      - The planned pole table loses 20 + 14 + 7 + 5 = 46 deg at a 3 MHz crossover, which leaves 44 deg
        where 50 deg is required, and blocks that only just meet 8 MHz and 12 MHz fail once assembled.
      - high
-     - The assembled loop is measured, not budgeted. The input stage's regulated pole with 40 pF sits
-       near 9 MHz (input_stage at 42 uA; inloop.input_pole_mhz reads 8.5 to 10 MHz), the mirror poles near 15 to
-       25 MHz (block runs of the mirrors with ideal stand-ins), and the node-A capacitance
-       is 22.2 pF, which puts the unity-gain crossover near 1.7 MHz. The gain-4 loop then crosses
-       near 0.4 MHz, and the duty-cycled pulse settles in 1.61 us at tt and 0.92 us at fast_hot but in 2.07 us
-       at slow_cold, which stays on the pending list (see the design-failure notes).
-     - loop.pm_deg, loop.gm_db and pulse.settle_us at every corner
+     - The assembled loop is measured, not budgeted. The regulated input pole with 40 pF sits at 16 to
+       20 MHz (inloop.input_pole_mhz), the mirror poles above 40 MHz, and 12 pF on each A node puts the
+       unity-gain crossover near 2.7 to 2.9 MHz with 68 to 73 deg and 11.4 to 13.9 dB of gain margin
+       with the extracted input stage.
+     - loop.pm_deg, loop.gm_db and pulse.settle_us at every corner, and at the crossings
    * - D1
-     - The input regulation needs 16 uA in each common-gate device for its pole with 40 pF, and the
-       bias lines need 2 uA each to wake in 0.3 us.
+     - The regulated input pole with the photodiode is set by the common-gate transconductance times the
+       regulation gain, and the mirror ratio of 0.5 with cascoded copies needs four 5 uA units a side.
      - medium
-     - The input stage takes 42 uA (within the 44 uA allowed) and the bias block about 20 uA with its
-       lines, so the total is 143 uA at tt (pulse.idd_ua) against the 125 uA budget and the 250 uA limit.
+     - The input stage takes 61 uA, the mirrors about 46 uA and the bias block about 9 uA while awake,
+       so the total is 157.7 to 161.4 uA (pulse.idd_ua) against the 125 uA budget, the 180 uA allowed
+       for the faster loop and the specification's 250 uA. The branch currents overlap (the sinks are fed
+       by the mirror inputs and the extra PMOS sources), so the block figures are not a sum.
      - pulse.idd_ua (row supply_current)
    * - D2
      - Charging 5 pF of trim-DAC unit gates from its 1 uA line takes about 3 us (block run of the DAC),
-       and the pulse bench at TRIM = 16 then settled only after 3.4 us at tt (`signoff sim`, DAC without
-       the hold).
+       and the pulse bench at TRIM = 16 then settled only after 3.4 us at tt.
      - high
-     - The DAC keeps its gate charge through power-down behind switches, as the plan allows. Because a
-       held line is charged only by an earlier pulse, the pulse bench runs the plan's pulse twice (EN at
-       1 us and at 21 us) and judges the second, which is duty-cycled use; the first pulse after power-up
-       is printed as settle_first_us and gain_first. The hold time of the line between pulses is limited
-       by junction leakage and is not yet characterised.
-     - pulse.settle_us (row settling_time); pulse.settle_first_us printed
+     - The first cut held the gate charge through power-down; row C1 withdrew that. The units are now
+       10.6 um2 on NBT, which a landing driver brings to its level within the wake-up window.
+     - pulse.bias_wake_us (row bias_wake), pulse_full.settle_us (row settling_full_code)
+   * - C1
+     - The trim DAC held about 5 pF of unit-gate charge through power-down and the pulse bench judged
+       only a second pulse 8 us after the first. The first pulse after power-up settled in 3.46 us at
+       tt, and a 20 ms power-down at 85 C drains a held line.
+     - high
+     - No line holds charge. Every line is pulled to its rail while EN is low and is driven to its level
+       by a landing driver at each wake-up (copies of the receiving diode with their own boost current,
+       switched onto the line for 156 to 228 ns). The pulse bench starts its first pulse from the
+       power-down operating point and repeats it after 8 us of power-down. The slowest line lands in
+       0.21 to 0.24 us and both pulses settle in 0.61 to 0.66 us.
+     - pulse.settle_us, settle_first_us, settle_repeat_us (row settling_time), pulse.bias_wake_us (row
+       bias_wake)
+   * - C2
+     - settling_time was 2.07 us at slow_cold and 2.45 us at ss, 3.0 V, 85 C, because the input pole
+       (9 MHz) and the mirror poles (15 to 25 MHz) were low and 22.2 pF on each A node bought the gain
+       margin.
+     - high
+     - Input pole 16 to 20 MHz (20 uA common-gate devices, regulation gain about 11 with a series RC
+       damping each input), mirror units at L = 1 um with the degeneration bypassed above 1.2 to 1.9 MHz
+       (poles above 40 MHz), 12 pF on each A node (against 22.2 pF). Settling is 0.61 to 0.66 us at the
+       three corners with the extracted input stage.
+     - pulse.settle_us, loop.pm_deg, loop.gm_db at the corners; doc/crossings.rst
+   * - C3
+     - loop, cmloop, noise and cmrr reach their operating point only through ngspice's transient
+       fallback, which can leave a node unsettled.
+     - medium
+     - A direct operating point with every signal node set to VCM by .nodeset failed (see the
+       design-failure notes), so each AC bench keeps a 60 us transient operating point and prints the
+       node-A and output common-mode voltages it ran at (acm_mv, ocm_mv). They read -1.2 to -1.4 mV and
+       0.0 to 0.02 mV, against -1.4 to -1.6 mV and 0.0 to 0.02 mV at the end of the pulse bench's long
+       enable.
+     - loop, cmloop, noise and cmrr printed levels; pulse.acm_mv and pulse.ocm_mv
+   * - C4
+     - INP - INN offset sigma was 4.7 mV against the plan's 2 mV.
+     - medium
+     - Regulation pair 47 um by 1.5 um at 4 uA, loads at gm/ID 5 and L = 2 um, tails on their own line
+       at the length of their diode. A block run of the input stage with 20 fixed seeds at tt gave a
+       sigma of 2.18 mV (5.31 mV for the first stage on the same run); a larger pair cost the regulation
+       margin (design-failure notes).
+     - trim.offset_before_na over 10 samples at every corner
+   * - C5
+     - With EN high while VDD ramps, the A nodes take tens of microseconds to reach VCM.
+     - medium
+     - A start-up bench ramps VDD from 0 in 10 us with EN tied to VDD and 1.35 uA of photocurrent, and
+       prints when the output stays within 0.2 uA of four times the input (14 to 18 us) and when the
+       node-A common mode stays within 10 mV of VCM (19 to 21 us). A part that never starts fails the
+       bench. The A nodes charge from the 1 uA correction sources with no precharge, so the pin table
+       requires EN low while VDD ramps; the precharge then sets them at VCM.
+     - startup.out_us, startup.acm_us at every corner
+   * - C6
+     - The DAC's full scale moved about 2.3% over temperature (4.5% on a later block run), so a part
+       trimmed far from mid-code drifts more than the mid-code samples show.
+     - low
+     - The diode is 50 of the DAC's own units, so the full scale moves 0.53% from -20 to 85 C (block
+       run). The trim bench adds 1 uA of differential input to each sample and trims it again.
+     - trim.far_offset_after_na over 10 samples at every corner (row far_code_trim)
+   * - C7
+     - Bias lines woke in 0.40 to 0.42 us against 0.3 us.
+     - low
+     - Landing drivers on every slow line, and the lines that were fed in series (PBIAS from NB1, NTAIL
+       from PBIAS, VPC from NB2) are fed from the bias block in parallel.
+     - pulse.bias_wake_us (row bias_wake)
+   * - C8
+     - The output clipped near 40 uA and stayed clipped for about 6 us after an overload, past the end of
+       the LED step.
+     - medium
+     - The overload bench prints the output at 1% compression (35.9 to 37.1 uA, against the 20 uA
+       nominal step) and the recovery. A+ and A- ran 1.4 V apart in the overload; two NMOS clamps between
+       them hold the difference near 1 V and the recovery is 2.4 to 3.2 us (6.4 us at tt before).
+     - overload.linear_range_ua, overload.recovery_us at every corner
+   * - P1
+     - Settling judged against each pulse's own end cannot see a tail slower than the pulse, and a pulse
+       that never leaves the band scores zero.
+     - high
+     - Both pulses are judged against the output settled through a 40 us enable at the same
+       photocurrent and code; gain and settling are each the worse of the two pulses; a pulse that never
+       leaves the band fails the bench. The reference's drift over its last 10 us is printed.
+     - tests/test_post.py (slow tail, never leaves, either order); pulse.reference_drift_na
+   * - P2
+     - A feedback unit moved from one R2 arm to the other leaves the gain at 4.091, and a compensation
+       unit left out moves the model and the transistors together.
+     - high
+     - Not built yet: the planted faults come with the model.
+     - signoff/pending (faults)
+   * - P3
+     - A start-up time to the outputs' common mode reads about zero for an amplifier that never starts.
+     - medium
+     - The start-up figure is timed to four times a known photocurrent within 0.2 uA, and a part that
+       ends outside that band fails the bench.
+     - startup.out_us; tests/test_post.py (never starts)
+   * - P4
+     - A linear range measured to 1% below a gain of 4 reads zero for a legal part at 3.95.
+     - medium
+     - The range is where the chord gain from the first level falls 1% below the same run's
+       small-signal gain.
+     - overload.linear_range_ua; tests/test_measure.py (soft clip)
+   * - P5
+     - Crossings run before extraction describe a netlist that is not signed off.
+     - medium
+     - `make crossings` runs every bench but gain and trim at five crossings with the extracted input
+       stage and writes doc/crossings.rst.
+     - doc/crossings.rst
+   * - F1
+     - The DAC current is fixed against the reference while an offset from threshold mismatch scales with
+       gm, which moves +9 to +12% at -20 C and -11 to -12% at 85 C. A part with 0.6 uA of offset before
+       trim leaves 55 to 73 nA at the ends of the range.
+     - high (as reported)
+     - The input sinks and the PMOS sources are degenerated by rppd (gm R of about 1.8 and 1.5), so much
+       of their offset follows the bias current. The offset before trim has a sigma near 45 nA, so
+       0.6 uA is more than ten sigma. The trim bench checks every sample at -20, 27 and 85 C.
+     - trim.offset_after_na over 10 samples at every corner (row offset_trimmed)
+   * - F2
+     - NBT starts from VSS, and 1% of its voltage is about 10% of the DAC current in weak inversion, so at
+       code 0 or 63 the DAC's tail reaches the output after the line has met its 1% band.
+     - medium
+     - The pulse is also run at code 63, where the whole DAC current adds to the input, and settles in
+       1.33 us at slow_cold (0.65 us at code 16).
+     - pulse_full.settle_us (row settling_full_code)
+   * - F3
+     - The regulation hold capacitors (7.4 pF behind about 110 kohm) have no defined power-down state.
+     - medium
+     - They are precharged to VDD while EN is low (XMHP, XMHN), and the first pulse starts from that
+       operating point.
+     - pulse.settle_first_us
+   * - F4
+     - The averaging resistors take 1.5 to 2.7% of the output current over corners.
+     - medium
+     - As row R6: 1 + R2/R1 = 4.091 is centred over that loss, and the gain reads 3.977 to 4.031 over
+       corners and 10 samples.
+     - gain.error_pct (row gain_error)
+   * - F5
+     - A clamp PMOS in a well on its own source forward biases its drain into the well in an overload,
+       and that junction is the emitter of a vertical PNP to the substrate, which the MOS model omits.
+     - low
+     - The clamps are NMOS in the substrate, whose junctions stay reverse biased; the recovery rose from
+       1.9 to 2.9 us to 2.4 to 3.2 us.
+     - overload.recovery_us
+   * - F6
+     - The plan's block currents add to 169 uA while the bench reads 161.8 uA.
+     - low
+     - The branch currents overlap; row D1 gives the measured total only.
+     - pulse.idd_ua
+   * - F7
+     - With EN tied high during the supply ramp the output takes 14 to 18 us, and the slow node is not
+       named.
+     - low
+     - The A nodes charge from the 1 uA correction sources; the pin table requires EN low while VDD
+       ramps (row C5).
+     - startup.acm_us
+   * - F8
+     - The specification's 3.6 V exceeds the 3.3 V nominal supply of the sg13_hv devices, and devices
+       between the rails see the full supply when off.
+     - low
+     - No change to the design; the datasheet will state the 3.6 V limit of the specification against
+       the devices' nominal rating.
+     - signoff/pending (datasheet)

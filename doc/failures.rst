@@ -134,9 +134,14 @@ Photodiode charge before wake-up
 Output stuck after an overload
    When the output clips near 40 uA the loop opens and A+ and A- run 1.4 V apart. After the overload
    ends they slew back at the small error current, and the output stayed clipped for about 5 us (overload
-   bench, recovery_us 6.4 us at tt). Two PMOS in their own wells between A+ and A- clamp the difference
-   near 0.7 V, about twice the 0.34 V at the clip, and the recovery is 1.9 to 2.9 us at the three
-   corners with the linear range unchanged (36.6 uA at tt).
+   bench, recovery_us 6.4 us at tt). Two PMOS in their own wells between A+ and A- clamped the
+   difference near 0.7 V, about twice the 0.34 V at the clip, and the recovery fell to 1.9 to 2.9 us at
+   the three corners with the linear range unchanged (36.6 uA at tt).
+
+Clamp junction into its well
+   In each own-well clamp PMOS the drain forward biases into the well during an overload, and that
+   junction is the emitter of a vertical PNP to the substrate, which the MOS model does not hold. The
+   clamps are now diode-connected NMOS in the substrate (about 1 V), and the recovery is 2.4 to 3.2 us.
 
 Pole measurement referenced too low
    A scratch AC deck referenced the mirror phase at 1 kHz and showed a false lead of 1.5 to 3.2 deg from
@@ -207,6 +212,40 @@ Output common-mode kick
    A capacitor from ENB to OCM to speed the wake-up overshot the output common mode by 113 to 520 mV, and
    was dropped.
 
+Input stage layout
+------------------
+
+Wire loads in the compared schematic
+   LVS refused the schematic's estimated wire loads as ideal capacitors. Once the stage was drawn they
+   left cells/input_stage.sp, and every bench simulates the extracted layout instead.
+
+Thick-oxide spacing
+   Unit devices 1 um apart left their ThickGateOx areas 0.46 um apart against 0.86 um (TGO.e). One
+   ThickGateOx area is drawn over each matched array.
+
+Margin lost to wiring
+   The first drawing left 43.9 deg of input-regulation margin at fast_hot after extraction, against
+   65 deg on the schematic, from about 115 fF of wiring on GATEP and GATEN and 100 fF on MIRRORP and
+   MIRRORN. Those devices now sit at the channel end of their rows with their columns first, which
+   brought the nets to about 43 and 36 fF and the margin to 57.5 deg.
+
+Substrate ties too far
+   Tall fingers of the regulation pair lay more than 20 um from the tie strip (LU.b), and a row with a
+   single small device had no tie. Pieces of ptap now sit between the gate bars and the gate tracks and
+   reach 2 um past each row end.
+
+Ties not connected
+   The stub to each tie started 0.03 um outside the tie's Metal1, so the PMOS wells were cut off from
+   VDD in LVS. The stub now starts at the middle of the tie.
+
+Buried-layer gaps
+   Well ties placed inside the PMOS rows left nBuLay gaps of 1.4 um against 1.5 um (NBL.b). Each PMOS
+   row has one ntap strip, 1 um tall.
+
+Via off the grid
+   A via centred 2.5 nm off the grid snapped to 0.185 um (V1.a). Centres are snapped before the
+   half-width is added.
+
 Operating points
 ----------------
 
@@ -255,5 +294,10 @@ Overload staircase started too early
 
 Trim search run time
    Each operating point of the search came from a 60 us transient, about 2 minutes under load. The
-   search now seeds every later operating point from the node voltages of the first one, and checks
-   that the reloaded deck gives the same output at code 32, so the sample's mismatch is unchanged.
+   search then seeded every later operating point from the node voltages of the first one.
+
+Trim operating points that failed
+   With the faster input stage and mirrors, 6 of 10 trim samples at slow_cold stopped with a transient
+   operating point that failed on 'timestep too small', at various codes and temperatures. Each reading
+   is now a 12 us power-up from the power-down operating point, as the tester sees it, averaged over its
+   last microsecond and refused if it still moves by more than 2 nA.

@@ -49,6 +49,16 @@ duty-cycled use; the first pulse after power-up settles in 3.5 us at tt.
 The settling row at slow_cold and the model row stand in signoff/pending with their reasons, as do the
 parts of the specification that are not built yet.
 
+## Layout
+
+The input stage is drawn by layout/input_stage.py, which reads every device from cells/input_stage.sp,
+places the kit's PCells through KLayout's Python module and draws the wiring, ties and labels with
+gdstk. The input sinks are drawn as ABBA over BAAB in two rows, the other matched sets as one-row
+common-centroid arrays with a dummy at each end, and the matched resistors as interleaved segments. The
+plot below is drawn from the built GDS by layout/plot.py.
+
+![input stage layout](doc/input_stage_layout.png)
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -57,7 +67,7 @@ parts of the specification that are not built yet.
 | OUTP, OUTN | output | VCM +/- 0.2 V | current into a 10 kohm rppd load to VCM in parallel with 1 pF |
 | VCM | input | VDD/2 | mid-rail, return of the loads, draws no DC current |
 | IREF | input | about 0.8 V | 5 uA sourced into the pin while EN is high, open while EN is low |
-| EN | input | 0 or VDD | high powers the amplifier |
+| EN | input | 0 or VDD | high powers the amplifier; must be low while VDD ramps, so that A+ and A- start from their precharge |
 | TRIM0 to TRIM5 | input | 0 or VDD | offset trim code, TRIM5 the MSB, static |
 | VDD, VSS | supply | 3.0 to 3.6 V, 0 V | |
 
@@ -70,13 +80,20 @@ writes doc/pulse_tt.png. The second runs the tests that CI runs.
     make pulse
     make test
 
-Both install the Python packages of requirements.txt first. They need ngspice, the IHP SG13G2 kit under
+Both install the Python packages of requirements.txt first and draw the input stage
+(build/gds/input_stage.gds). They need ngspice, KLayout's Python module, the IHP SG13G2 kit under
 $PDK_ROOT and the sign-off tool `signoff`, all of which the machine image provides.
+
+Runs too long for CI are make targets whose results are committed. `make crossings` runs every bench but
+gain and trim at the crossings of the supply, temperature and passive ranges and writes
+doc/crossings.rst. `make layout-plot` draws doc/input_stage_layout.png from the built GDS.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the machine, to judge the design. CI builds
-everything from source, runs the tests, then runs `signoff run` on each configuration in signoff/. The last
+everything from source, runs the tests, then runs `signoff run` on each configuration in signoff/:
+diecoa.toml holds the whole circuit's rows, with the input stage simulated from its extracted layout, and
+input_stage.toml holds the drawn input stage's DRC, LVS, extraction and its own regulation row. The last
 line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending with its reason, which CI prints.
 
@@ -87,9 +104,10 @@ failed stands in signoff/pending with its reason, which CI prints.
 | Folder | Holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block, sizes with their reasons beside each device; the two regular arrays (feedback, trim_dac) are typed out by the scripts beside them |
-| benches/ | ngspice decks, the shared bench fixture and the trim circuit |
+| benches/ | ngspice decks, the shared bench fixture, the pulse circuit shared by two decks and the trim circuit |
+| layout/ | the drawing script of the input stage and the script that plots it |
 | sizing/ | gm/ID table generator and the sizing script with one table a block |
-| diecoa/ | Python: the bench measurements, the production trim procedure and the plot |
-| signoff/ | the configuration, the locked limits copy and the pending list |
+| diecoa/ | Python: the bench measurements, the production trim procedure, the crossings run and the plot |
+| signoff/ | the two configurations, the locked limits copies and the pending list |
 | tests/ | pytest cases, tests/cases/ for inputs written here |
-| doc/ | design review table, design-failure notes and plots |
+| doc/ | architecture as built, design review table, design-failure notes, the crossings record and plots |
