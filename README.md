@@ -22,32 +22,40 @@ while EN is high, and its input offset current is trimmed by a 6-bit current DAC
 
 ## Results
 
-All figures are from `signoff run signoff/diecoa.toml`, run by `.ci/run` on a fresh clone of commit
-aefca7c, on the schematic netlists (no layout is extracted yet). Mismatch rows take 10 fixed seeds; the
-figure given is the worst sample. The pulse figures are those of the second pulse of the bench, which is
-duty-cycled use; the first pulse after power-up settles in 3.5 us at tt.
+The figures below are from `signoff run signoff/diecoa.toml` and `signoff run signoff/input_stage.toml`,
+run by `.ci/run` on a fresh clone of commit ce67346 (25 minutes, SIGNOFF OPEN and SIGNOFF PASS). Every
+bench of the whole circuit simulates the input stage from its extracted layout and the other blocks as
+schematics with estimated wire loads; the input stage's own row is extracted alone. Mismatch rows take
+10 fixed seeds and give the worst sample. Each pulse figure is the worse of a pulse from the power-down
+operating point and a pulse after 8 us of power-down.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| closed-loop gain in the pulse (pulse.gain) | 3.92 to 4.08 | 4.008 | 4.025 | 3.978 |
-| gain error over mismatch (gain.error_pct) | at most 2% | 0.22% | 0.50% | 0.63% |
-| open-loop gain, unity-gain loop (loop.gain_db) | at least 55 dB | 98.3 dB | 98.2 dB | 97.5 dB |
-| phase margin, unity-gain loop (loop.pm_deg) | at least 50 deg | 65.8 deg | 66.7 deg | 64.3 deg |
-| gain margin, unity-gain loop (loop.gm_db) | at least 10 dB | 11.0 dB | 11.6 dB | 10.3 dB |
-| phase margin, gain-4 loop (loop.pm4_deg) | at least 50 deg | 83.3 deg | 83.5 deg | 82.9 deg |
-| common-mode loops, worst margin (cmloop.pm_deg) | at least 45 deg | 69.8 deg | 70.2 deg | 69.1 deg |
-| input regulation, worst margin (inloop.pm_deg) | at least 45 deg | 72.1 deg | 73.0 deg | 71.3 deg |
-| settling after EN to 1% (pulse.settle_us) | at most 2 us | 1.61 us | 2.07 us (unmet) | 0.92 us |
-| supply current (pulse.idd_ua) | at most 250 uA at tt | 143 uA | | |
-| power-down current (powerdown.idd_na) | at most 100 nA at fast_hot | | | 3.0 nA |
-| offset after trim (trim.offset_after_na) | at most 60 nA | 29.9 nA | 38.2 nA | 28.4 nA |
-| offset before trim (trim.offset_before_na) | reported | -106 to 156 nA | | |
-| input noise, 100 Hz to 100 kHz, .noise estimate (noise.in_rms_na) | at most 5 nA (stretch) | 1.15 nA | 1.06 nA | 1.26 nA |
-| CMRR (cmrr.cmrr_db) | at least 40 dB (stretch) | 52.4 dB | | |
+| closed-loop gain in the pulse (pulse.gain) | 3.92 to 4.08 | 4.010 | 4.027 | 3.980 |
+| gain error over mismatch (gain.error_pct) | at most 2% | 0.30% | 0.71% | 0.55% |
+| open-loop gain, unity-gain loop (loop.gain_db) | at least 55 dB | 97.7 dB | 97.7 dB | 96.7 dB |
+| phase margin, unity-gain loop (loop.pm_deg) | at least 50 deg | 70.6 deg | 72.6 deg | 67.9 deg |
+| gain margin, unity-gain loop (loop.gm_db) | at least 10 dB | 12.7 dB | 13.9 dB | 11.4 dB |
+| phase margin, gain-4 loop (loop.pm4_deg) | at least 50 deg | 81.1 deg | 81.5 deg | 80.7 deg |
+| common-mode loops, worst margin (cmloop.pm_deg) | at least 45 deg | 57.9 deg | 58.5 deg | 57.0 deg |
+| input regulation, worst margin, extracted (inloop.pm_deg) | at least 45 deg | 58.9 deg | 60.1 deg | 57.5 deg |
+| settling after EN to 1% (pulse.settle_us) | at most 2 us | 0.66 us | 0.65 us | 0.62 us |
+| settling at trim code 63 (pulse_full.settle_us) | at most 2 us | 1.25 us | 1.33 us | 1.15 us |
+| slowest bias line to 1% (pulse.bias_wake_us) | at most 0.3 us | 0.22 us | 0.24 us | 0.21 us |
+| supply current (pulse.idd_ua) | at most 250 uA at tt | 159.6 uA | | |
+| power-down current (powerdown.idd_na) | at most 100 nA at fast_hot | | | 4.6 nA |
+| offset after trim (trim.offset_after_na) | at most 60 nA | 29.8 nA | 31.7 nA | 31.2 nA |
+| offset after trim, 1 uA added (trim.far_offset_after_na) | at most 60 nA | 20.9 nA | 33.5 nA | 35.2 nA |
+| offset before trim (trim.offset_before_na) | reported | -191 to 173 nA | | |
+| input noise, 100 Hz to 100 kHz, .noise estimate (noise.in_rms_na) | at most 5 nA (stretch) | 1.05 nA | 0.96 nA | 1.16 nA |
+| CMRR (cmrr.cmrr_db) | at least 40 dB (stretch) | 53.1 dB | | |
 | model against transistors (model.bandwidth_error_pct) | at most 15% | not built | | |
 
-The settling row at slow_cold and the model row stand in signoff/pending with their reasons, as do the
-parts of the specification that are not built yet.
+The start-up, overload and linear-range rows were added after that run; at the five crossings of
+doc/crossings.rst the output starts within 12.9 to 16.1 us of a supply ramp with EN tied to VDD, recovers
+within 2.3 to 3.3 us after an overload of four nominal steps, and keeps its gain within 1% up to 34.9 to
+37.0 uA. At those crossings every row holds except the bias wake-up at slow and hot, which stands in
+signoff/pending with the model row and the parts that are not built yet.
 
 ## Layout
 
