@@ -83,7 +83,7 @@ plot below is drawn from the built GDS by layout/plot.py.
 
 Two commands set up a fresh machine and run the work. The first runs the main job, the pulse bench at the
 typical corner, which prints the closed-loop gain, the settling time after EN and the supply current, and
-writes doc/pulse_tt.png. The second runs the tests that CI runs.
+writes doc/pulse_tt.png (the committed plot is from `signoff sim signoff/diecoa.toml pulse --corner tt` on commit 627964b). The second runs the tests that CI runs.
 
     make pulse
     make test
