@@ -23,7 +23,7 @@ FAR_OFFSET = 1e-6
 # each reading powers the part up from its power-down state, as the tester does, and averages the
 # output over the last microsecond; a direct operating point failed on some mismatch samples
 POWER_UP_STEP = "10n"
-POWER_UP_END = 12e-6
+POWER_UP_END = 7e-6
 POWER_UP_MAX_STEP = "20n"
 MEAN_WINDOW = 1e-6
 SETTLED_DRIFT = 2e-9

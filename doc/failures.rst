@@ -299,5 +299,7 @@ Trim search run time
 Trim operating points that failed
    With the faster input stage and mirrors, 6 of 10 trim samples at slow_cold stopped with a transient
    operating point that failed on 'timestep too small', at various codes and temperatures. Each reading
-   is now a 12 us power-up from the power-down operating point, as the tester sees it, averaged over its
-   last microsecond and refused if it still moves by more than 2 nA.
+   is now a power-up from the power-down operating point, as the tester sees it, averaged over its
+   last microsecond and refused if it still moves by more than 2 nA. The power-up was first 12 us long.
+   At 7 us every reading of a nominal part at slow_cold moved by at most 0.2 nA and the run took 10%
+   less time (`signoff sim signoff/diecoa.toml trim --corner slow_cold --samples 0`, both lengths).
