@@ -24,7 +24,7 @@ FAR_OFFSET = 1e-6
 # output over the last microsecond; a direct operating point failed on some mismatch samples
 POWER_UP_STEP = "10n"
 POWER_UP_END = 7e-6
-POWER_UP_MAX_STEP = "20n"
+POWER_UP_MAX_STEP = "100n"
 MEAN_WINDOW = 1e-6
 SETTLED_DRIFT = 2e-9
 

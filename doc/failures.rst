@@ -301,5 +301,6 @@ Trim operating points that failed
    operating point that failed on 'timestep too small', at various codes and temperatures. Each reading
    is now a power-up from the power-down operating point, as the tester sees it, averaged over its
    last microsecond and refused if it still moves by more than 2 nA. The power-up was first 12 us long.
-   At 7 us every reading of a nominal part at slow_cold moved by at most 0.2 nA and the run took 10%
-   less time (`signoff sim signoff/diecoa.toml trim --corner slow_cold --samples 0`, both lengths).
+   At 7 us, with a largest time step of 100 ns in place of 20 ns, every reading of a nominal part at
+   slow_cold moved by at most 0.2 nA and the run took 2.5 in place of 3.9 minutes
+   (`signoff sim signoff/diecoa.toml trim --corner slow_cold --samples 0`, before and after).
