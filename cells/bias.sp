@@ -115,7 +115,7 @@ XMJN NREF WAKE4 NREF VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 ; dummy for xmj6 and x
 * drives copies of its receiving diode with the copies' own current, so it charges four to five times
 * faster and settles at its own level. The copies follow the receiving diodes of input_stage (XMB,
 * XRB, XMBT, XRBT) and output_stage (XMND, XRND, XMPD, XRPD) and must change with them.
-XMG1 NB1_COPY BOOST1 VDD VDD sg13_hv_pmos w=4.96u l=1u ng=4 ; 8 uA, four times NB1, short for a light pgate
+XMG1 NB1_COPY BOOST1 VDD VDD sg13_hv_pmos w=7.44u l=1u ng=6 ; 12 uA, six times NB1, short for a light pgate
 XMJ1 BOOST1 WAKE2 PGATE VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 ; boost gate on pgate in the window
 XMO1 BOOST1 WAKE5 VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 ; boost off after it, weak so pgate never sees a short
 XMC1A NB1_COPY NB1_COPY COPY1A VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy of the input stage diode
@@ -126,6 +126,10 @@ XMC1C NB1_COPY NB1_COPY COPY1C VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy
 XRC1C COPY1C VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
 XMC1D NB1_COPY NB1_COPY COPY1D VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy
 XRC1D COPY1D VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
+XMC1E NB1_COPY NB1_COPY COPY1E VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy
+XRC1E COPY1E VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
+XMC1F NB1_COPY NB1_COPY COPY1F VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy
+XRC1F COPY1F VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
 XMK1 NB1 WAKE1 NB1_COPY VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; line switch, small for little charge
 
 XMG3 NB3_COPY BOOST3 VDD VDD sg13_hv_pmos w=4.96u l=1u ng=4 ; 8 uA, four times NB3
