@@ -182,6 +182,13 @@ Boost devices loading PGATE
    With L = 2 um boost sources PGATE woke in about 85 ns instead of about 30 ns. L = 1 um boost sources
    hold their ratio to the 1 uA units within 1.3% over corners.
 
+NB1 landing at slow and hot
+   At ss, 3.0 V and 85 C NB1 was still 1.6% below its level when the window closed, because four copies
+   at 8 uA charged the line and the input sinks' gates with a time constant near 50 ns, and the line's
+   own 2 uA then took it within 1% only 310 ns after EN (302 ns at ff, 3.0 V and 85 C). Six copies at
+   12 uA land it in time: 281 ns at ss, 3.0 V and 85 C, 231 ns at ff, 3.0 V and 85 C, and 188 ns at
+   slow_cold (`signoff sim` of the pulse bench at those crossings and corner, nominal devices).
+
 Switch charge on the mirror gates
    The boost gate switches put 14 to 20 mV on PGATE, which pushed NB2 and NB3 out of their band after
    the window. Minimum-size switches and dummy switches one stage later cancel it.
