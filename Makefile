@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PULSE_RUN = build/signoff/diecoa.sim.pulse/spec/pulse/tt
 
-.PHONY: all deps gmid cells layout layout-plot sizes test pulse signoff crossings clean
+.PHONY: all deps gmid cells layout layout-plot sizes test pulse signoff crossings characteristics clean
 
 all: deps gmid cells layout
 
@@ -44,6 +44,10 @@ signoff: all
 
 crossings: all
 	$(PYTHON) -m diecoa.crossings
+
+# RUN_NAME names the run, for example "the fresh-clone .ci/run of commit abc1234"
+characteristics:
+	$(PYTHON) -m diecoa.datasheet --run build/signoff/diecoa --input-stage build/signoff/input_stage --run-name "$(RUN_NAME)"
 
 clean:
 	rm -rf build
