@@ -1,0 +1,231 @@
+import os
+import subprocess
+import sys
+import xml.etree.ElementTree as tree
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from layout import rules
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "layout" / "rules.py"
+PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+
+def draw(folder, shapes, name="case.gds"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    for layer, boxes in shapes.items():
+        index = layout.layer(*rules.LAYERS[layer])
+        for x1, y1, x2, y2 in boxes:
+            top.shapes(index).insert(db.DBox(x1, y1, x2, y2))
+    path = folder / name
+    layout.write(str(path))
+    return path
+
+
+def run(path, *options):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_NETLIST"}
+    result = subprocess.run([sys.executable, str(SCRIPT), str(path), *options], capture_output=True, text=True,
+                            cwd=ROOT, env=environment)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+def lines_apart(layer, wide, other_width, space, run_length):
+    # a wide line and a neighbour above it over the given run
+    x1, y1, x2, y2 = wide
+    top = y2 + space
+    return {layer: [wide, (x1, top, x1 + run_length, top + other_width)]}
+
+
+# layer numbers
+
+@pytest.mark.skipif(not PROPERTIES.exists(), reason="no kit layer properties")
+def test_layers_match_kit():
+    sources = {}
+    for entry in tree.parse(PROPERTIES).getroot().iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if name and source:
+            sources[name] = tuple(int(part) for part in source.split("@")[0].split("/"))
+    for name, numbers in rules.LAYERS.items():
+        assert sources[name] == numbers, name
+
+
+# LU.b
+
+def tie_and_nplus(reach):
+    # tie at x 0 to 1, N+ of the same height whose far edge lies reach um beyond the tie
+    return {
+        "Activ.drawing": [(0, 0, 1, 10), (1 + reach - 5, 0, 1 + reach, 10)],
+        "pSD.drawing": [(-0.2, -0.2, 1.2, 10.2)],
+    }
+
+
+def test_lu_b_near(tmp_path):
+    code, figures = run(draw(tmp_path, tie_and_nplus(15)))
+    assert code == 0
+    assert figures["lu_b_um"] == pytest.approx(15.0, abs=0.1)
+    assert figures["lu_b_um"] <= rules.LU_B_UM
+
+
+def test_lu_b_far(tmp_path):
+    code, figures = run(draw(tmp_path, tie_and_nplus(30)))
+    assert code == 0
+    assert figures["lu_b_um"] == pytest.approx(30.0, abs=0.1)
+    assert figures["lu_b_um"] > rules.LU_B_UM
+
+
+def test_lu_b_corner(tmp_path):
+    # N+ off the tie's corner: the distance is the diagonal
+    shapes = {"Activ.drawing": [(0, 0, 1, 1), (13, 10, 16, 21)], "pSD.drawing": [(0, 0, 1, 1)]}
+    code, figures = run(draw(tmp_path, shapes))
+    assert figures["lu_b_um"] == pytest.approx((15 ** 2 + 20 ** 2) ** 0.5, abs=0.1)
+
+
+def test_lu_b_ignores_nwell(tmp_path):
+    shapes = tie_and_nplus(15)
+    shapes["Activ.drawing"].append((60, 0, 65, 10))
+    shapes["NWell.drawing"] = [(58, -2, 67, 12)]
+    code, figures = run(draw(tmp_path, shapes))
+    assert figures["lu_b_um"] == pytest.approx(15.0, abs=0.1)
+
+
+def test_lu_b_without_tie(tmp_path):
+    code, figures = run(draw(tmp_path, {"Activ.drawing": [(0, 0, 5, 10)]}))
+    assert code != 0
+    assert "lu_b_um" not in figures
+
+
+# wide-line spacing
+
+@pytest.mark.parametrize("space, count", [(0.25, 0), (0.2, 1)])
+def test_metal1_wide(tmp_path, space, count):
+    shapes = lines_apart("Metal1.drawing", (0, 0, 5, 1), 0.16, space, 5)
+    code, figures = run(draw(tmp_path, shapes))
+    assert code == 0
+    assert figures["m1_wide_space_violations"] == count
+    assert figures["wide_space_violations"] == count
+    assert figures["m1_wide_space_um"] == pytest.approx(space, abs=1e-3)
+
+
+@pytest.mark.parametrize("level", [2, 3, 4, 5])
+@pytest.mark.parametrize("space, count", [(0.25, 0), (0.2, 1)])
+def test_metal_wide(tmp_path, level, space, count):
+    shapes = lines_apart(f"Metal{level}.drawing", (0, 0, 2, 1), 0.2, space, 2)
+    code, figures = run(draw(tmp_path, shapes))
+    assert code == 0
+    assert figures[f"m{level}_wide_space_violations"] == count
+    assert figures["wide_space_violations"] == count
+    assert figures[f"m{level}_wide_space_um"] == pytest.approx(space, abs=1e-3)
+
+
+@pytest.mark.parametrize("level", [2, 3, 4, 5])
+@pytest.mark.parametrize("space, count", [(0.7, 0), (0.5, 1)])
+def test_metal_wide10(tmp_path, level, space, count):
+    shapes = lines_apart(f"Metal{level}.drawing", (0, 0, 12, 12), 1, space, 12)
+    code, figures = run(draw(tmp_path, shapes))
+    assert code == 0
+    assert figures[f"m{level}_wide10_space_violations"] == count
+    assert figures[f"m{level}_wide_space_violations"] == 0
+    assert figures["wide_space_violations"] == count
+    assert figures[f"m{level}_wide10_space_um"] == pytest.approx(space, abs=1e-3)
+
+
+@pytest.mark.parametrize("space, count", [(6, 0), (4, 1)])
+def test_topmetal2_wide(tmp_path, space, count):
+    shapes = lines_apart("TopMetal2.drawing", (0, 0, 60, 6), 2, space, 60)
+    code, figures = run(draw(tmp_path, shapes))
+    assert code == 0
+    assert figures["tm2_wide_space_violations"] == count
+    assert figures["wide_space_violations"] == count
+    assert figures["tm2_wide_space_um"] == pytest.approx(space, abs=1e-3)
+
+
+def test_both_lines_wide_count_once(tmp_path):
+    shapes = lines_apart("Metal2.drawing", (0, 0, 5, 1), 1, 0.2, 5)
+    code, figures = run(draw(tmp_path, shapes))
+    assert figures["m2_wide_space_violations"] == 1
+
+
+def test_short_run_not_counted(tmp_path):
+    # a narrow line beside a wide one over 0.8 um, and two long narrow lines
+    shapes = lines_apart("Metal2.drawing", (0, 0, 5, 1), 0.2, 0.2, 0.8)
+    shapes["Metal2.drawing"] += [(0, 10, 5, 10.3), (0, 10.52, 5, 10.82)]
+    code, figures = run(draw(tmp_path, shapes))
+    assert code == 0
+    assert figures["m2_wide_space_violations"] == 0
+    assert figures["wide_space_violations"] == 0
+    assert "m2_wide_space_um" not in figures
+
+
+def test_no_pair_no_space_figure(tmp_path):
+    shapes = lines_apart("Metal3.drawing", (0, 0, 5, 1), 0.2, 2.0, 5)
+    code, figures = run(draw(tmp_path, shapes))
+    assert figures["m3_wide_space_violations"] == 0
+    assert "m3_wide_space_um" not in figures
+
+
+# unreadable input
+
+def test_missing_file(tmp_path):
+    code, figures = run(tmp_path / "absent.gds")
+    assert code != 0
+    assert figures == {}
+
+
+def test_unreadable_file(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"not a stream file\n" * 8)
+    code, figures = run(path)
+    assert code != 0
+    assert figures == {}
+
+
+def test_no_top_cell(tmp_path):
+    path = tmp_path / "empty.gds"
+    db.Layout().write(str(path))
+    code, figures = run(path)
+    assert code != 0
+    assert figures == {}
+
+
+# extracted netlist of the same layout
+
+def labelled(folder, names):
+    path = draw(folder, tie_and_nplus(15))
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    index = layout.layer(30, 25)
+    for number, name in enumerate(names):
+        top.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(number, 0))))
+    layout.write(str(path))
+    return path
+
+
+def netlist(folder, header):
+    path = folder / "extracted.spice"
+    path.write_text(f"* extracted\n{header}\nR1 A B 1k\n.ends\n")
+    return path
+
+
+def test_netlist_matches(tmp_path):
+    path = labelled(tmp_path, ["A", "B"])
+    code, figures = run(path, "--netlist", str(netlist(tmp_path, ".subckt top A\n+ B")))
+    assert code == 0
+    assert figures["lu_b_um"] == pytest.approx(15.0, abs=0.1)
+
+
+@pytest.mark.parametrize("header", [".subckt other A B", ".subckt top A B C"])
+def test_netlist_of_another_layout(tmp_path, header):
+    path = labelled(tmp_path, ["A", "B"])
+    code, figures = run(path, "--netlist", str(netlist(tmp_path, header)))
+    assert code != 0
+    assert figures == {}

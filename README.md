@@ -67,6 +67,15 @@ plot below is drawn from the built GDS by layout/plot.py.
 
 ![input stage layout](doc/input_stage_layout.png)
 
+Two rules of the kit are also measured by the project's own script, layout/rules.py, which reads the
+GDS with KLayout's Python module. It prints the largest distance from any part of N+ diffusion outside
+NWell to a substrate tie (LU.b, at most 20 um) and the count of spaces below the wide-line rules of
+Metal1 to Metal5 and TopMetal2, which are the figures of the rules bench in signoff/input_stage.toml. On
+the drawn input stage, `signoff run signoff/input_stage.toml` on the working tree of commit 96e647e
+read 13.12 um for LU.b, on the NMOS row nearest the PMOS row, and no wide-line space below its rule,
+with no pair within twice a rule's space. The project contains no logic, because the trim bits and EN
+are pins, so it has no logic fault and no OpenROAD flow.
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -101,7 +110,8 @@ doc/crossings.rst. `make layout-plot` draws doc/input_stage_layout.png from the 
 The project needs `signoff`, the sign-off tool installed on the machine, to judge the design. CI builds
 everything from source, runs the tests, then runs `signoff run` on each configuration in signoff/:
 diecoa.toml holds the whole circuit's rows, with the input stage simulated from its extracted layout, and
-input_stage.toml holds the drawn input stage's DRC, LVS, extraction and its own regulation row. The last
+input_stage.toml holds the drawn input stage's DRC, LVS, extraction, its own regulation row, the two rule
+rows and a planted layout fault (tests/faults/) that the LU.b row must catch. The last
 line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending with its reason, which CI prints.
 
@@ -113,9 +123,9 @@ failed stands in signoff/pending with its reason, which CI prints.
 |---|---|
 | cells/ | one SPICE subcircuit a block, sizes with their reasons beside each device; the two regular arrays (feedback, trim_dac) are typed out by the scripts beside them |
 | benches/ | ngspice decks, the shared bench fixture, the pulse circuit shared by two decks and the trim circuit |
-| layout/ | the drawing script of the input stage and the script that plots it |
+| layout/ | the drawing script of the input stage, the script that plots it and the rule script |
 | sizing/ | gm/ID table generator and the sizing script with one table a block |
 | diecoa/ | Python: the bench measurements, the production trim procedure, the crossings run and the plot |
 | signoff/ | the two configurations, the locked limits copies and the pending list |
-| tests/ | pytest cases, tests/cases/ for inputs written here |
+| tests/ | pytest cases, tests/cases/ for inputs written here, tests/faults/ for the planted faults |
 | doc/ | architecture as built, design review table, design-failure notes, the crossings record and plots |
