@@ -71,7 +71,7 @@ Two rules of the kit are also measured by the project's own script, layout/rules
 GDS with KLayout's Python module. It prints the largest distance from any part of N+ diffusion outside
 NWell to a substrate tie (LU.b, at most 20 um) and the count of spaces below the wide-line rules of
 Metal1 to Metal5 and TopMetal2, which are the figures of the rules bench in signoff/input_stage.toml. On
-the drawn input stage, `signoff run signoff/input_stage.toml` on the working tree of commit 96e647e
+the drawn input stage, `signoff run signoff/input_stage.toml` on commit 239bfc9
 read 13.12 um for LU.b, on the NMOS row nearest the PMOS row, and no wide-line space below its rule,
 with no pair within twice a rule's space. The project contains no logic, because the trim bits and EN
 are pins, so it has no logic fault and no OpenROAD flow.
