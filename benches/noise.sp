@@ -28,6 +28,14 @@ let acm_mv = 1e3 * ((v(xdut.xcoa.ap) + v(xdut.xcoa.an)) / 2 - v(VCM))
 let ocm_mv = 1e3 * ((v(OUTP) + v(OUTN)) / 2 - v(VCM))
 print acm_mv ocm_mv
 noise v(OUTP, OUTN) Ipd dec 20 100 100k
+
+* density for the datasheet, scaled as the integrated figure
+setplot noise1
+let in_density = 2 * inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt in_density
+
 setplot noise2
 * referred to the photocurrent by ngspice; the differential input i(INP) - i(INN) is twice that
 let in_rms_na = 2e9 * inoise_total

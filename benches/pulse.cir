@@ -13,10 +13,12 @@ Ven ENS 0 PWL(0 0 1u 0 1.005u {vdd} 13u {vdd} 13.005u 0 21u 0 21.005u {vdd} 33u 
 Ren ENS EN 1k
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive code={code}
 
-* photodiode: 100 nA ambient, 2.5 uA during each step and through the long enable
+* photodiode: ambient current, 2.5 uA more during each step and through the long enable
+.param ambient=0.1u
 Cpd INP INN 20p
-Ipd INN INP PWL(0 0.1u 1u 0.1u 1.005u 2.6u 9u 2.6u 9.005u 0.1u 21u 0.1u 21.005u 2.6u 29u 2.6u 29.005u 0.1u
-+ 37u 0.1u 37.005u 2.6u)
+Ipd INN INP PWL(0 {ambient} 1u {ambient} 1.005u {ambient+2.5u} 9u {ambient+2.5u} 9.005u {ambient}
++ 21u {ambient} 21.005u {ambient+2.5u} 29u {ambient+2.5u} 29.005u {ambient}
++ 37u {ambient} 37.005u {ambient+2.5u})
 
 Xdut INP INN OUTP OUTN VCM IREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 diecoa
 
