@@ -1,7 +1,15 @@
 PYTHON ?= python3
 PULSE_RUN = build/signoff/diecoa.sim.pulse/spec/pulse/tt
+RUN ?= build/signoff/diecoa/spec
+RUN_NAME ?= $(shell git rev-parse --short HEAD)
+NETLIST ?= schematic, input stage extracted
+# empty: the noise figure reads RUN; else a spec folder, {corner} for one a corner
+NOISE_RUN ?=
+NOISE_NAME ?= $(RUN_NAME)
+AMBIENT = 0.1u,0.3u,0.5u,1u,1.5u,2u
+AMBIENT_RUN = build/ambient
 
-.PHONY: all deps gmid cells layout layout-plot sizes test pulse signoff crossings clean
+.PHONY: all deps gmid cells layout layout-plot sizes test pulse signoff crossings figures ambient clean
 
 all: deps gmid cells layout
 
@@ -41,6 +49,15 @@ pulse: all
 
 signoff: all
 	signoff run signoff/diecoa.toml
+
+figures:
+	$(PYTHON) -m diecoa.figures $(RUN) doc --run-name "$(RUN_NAME)" --netlist "$(NETLIST)" \
+		$(if $(NOISE_RUN),--noise-run '$(NOISE_RUN)' --noise-name "$(NOISE_NAME)")
+
+# one simulation at a time, about two minutes each
+ambient: all
+	signoff sim signoff/diecoa.toml pulse --corner tt -j 1 --at ambient=$(AMBIENT) --out $(AMBIENT_RUN)
+	$(PYTHON) -m diecoa.ambient $(AMBIENT_RUN)/spec doc/settling_ambient.csv --run-name "$(RUN_NAME)"
 
 crossings: all
 	$(PYTHON) -m diecoa.crossings

@@ -95,6 +95,10 @@ $PDK_ROOT and the sign-off tool `signoff`, all of which the machine image provid
 Runs too long for CI are make targets whose results are committed. `make crossings` runs every bench but
 gain and trim at the crossings of the supply, temperature and passive ranges and writes
 doc/crossings.rst. `make layout-plot` draws doc/input_stage_layout.png from the built GDS.
+`make ambient` runs the pulse bench at the typical corner for six ambient photocurrents from 0.1 to 2 uA,
+one simulation at a time, and writes doc/settling_ambient.csv. `make figures` draws the datasheet's curves
+into doc/ from a sign-off run folder, by default build/signoff/diecoa/spec (`RUN=...` names another, and
+`RUN_NAME=...` the run printed on each figure).
 
 ## Sign-off
 
@@ -115,7 +119,7 @@ failed stands in signoff/pending with its reason, which CI prints.
 | benches/ | ngspice decks, the shared bench fixture, the pulse circuit shared by two decks and the trim circuit |
 | layout/ | the drawing script of the input stage and the script that plots it |
 | sizing/ | gm/ID table generator and the sizing script with one table a block |
-| diecoa/ | Python: the bench measurements, the production trim procedure, the crossings run and the plot |
+| diecoa/ | Python: the bench measurements, the production trim procedure, the crossings run and the plots |
 | signoff/ | the two configurations, the locked limits copies and the pending list |
 | tests/ | pytest cases, tests/cases/ for inputs written here |
 | doc/ | architecture as built, design review table, design-failure notes, the crossings record and plots |
