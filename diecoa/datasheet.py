@@ -44,7 +44,7 @@ TABLE = (
      "%", "at most 15", MODEL),
     ("Closed loop", "Common-mode loops, worst phase margin", "", "diecoa", "cmloop", "pm_deg", "deg",
      "at least 45", WHOLE),
-    ("Closed loop", "Input regulation, worst phase margin", "0 to 40 pF", "input_stage", "inloop", "pm_deg",
+    ("Closed loop", "Input regulation, worst phase margin", "open, 0.5 to 20 pF", "input_stage", "inloop", "pm_deg",
      "deg", "at least 45", EXTRACTED),
     ("Closed loop", "Linear output range", "gain within 1%", "diecoa", "overload", "linear_range_ua", "uA",
      "at least 30", WHOLE),

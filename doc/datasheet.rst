@@ -1,0 +1,266 @@
+diecoa datasheet
+================
+
+.. |run| replace:: the fresh-clone `.ci/run` of commit ce67346
+
+diecoa is a fully differential current-mode operational amplifier for the photodiode receiver of a
+pulse oximeter. It takes the photodiode's current across two regulated inputs and delivers four times
+that current, differentially, into the ADC's input resistors. It is a hard macro on the sg13_hv
+devices of IHP SG13G2. The amplifier is powered only while EN is high, so that between LED pulses it
+draws a few nanoamperes, and it settles within about 0.7 us of EN. Its input offset current is
+trimmed once, at 27 C, by a 6-bit current DAC whose bits are pins.
+
+Application
+-----------
+
+In a pulse-oximetry front end an LED is pulsed for a few microseconds, a hundred or more times a
+second, and the photodiode's current is sampled near the end of each pulse. diecoa sits between the
+photodiode and the ADC. EN is raised with the LED drive, the output is sampled once it has settled,
+and EN is lowered with the LED. The ambient light adds a steady current of 0.1 to 2 uA that the
+receiver subtracts from a dark sample.
+
+::
+
+    LED driver ----> LED ~~~> photodiode (20 pF)
+                                 |      |
+                                INP    INN        EN  TRIM5..0  IREF (5 uA)
+                                 |      |          |     |       |
+                              +--+------+----------+-----+-------+--+
+                              |               diecoa                 |
+                              +--+------+---------------------------+
+                                 |      |
+                               OUTP   OUTN ----> ADC inputs, 10 kohm || 1 pF to VCM each
+
+Block diagram
+-------------
+
+::
+
+            +-------------+ XP  +------------+ AP  +---------------+  OUTP
+ INP ------>| input_stage |---->| mirrors    |---->| output_stage  |
+            | INP, INN at |     | ratio 0.5  |     | FCS_P, FCS_N  |  OUTN
+ INN ------>| VCM         |---->| cmim at A  |---->|               |
+            +-------------+ XN  +------------+ AN  +---------------+
+               ^      ^               ^                 |  FBP, FBN
+               |      +----- feedback (rsil): FBP-R2-INP, FBN-R2-INN, FBP-2R1-FBN
+ trim_dac -----+             cmfb: output and node-A common-mode loops
+ (TRIM5..0)                  bias: IREF, EN -> every block; A+ and A- held at VCM while EN is low
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Block
+     - Current
+     - Function
+   * - input_stage
+     - 61 uA
+     - Two regulated common-gate inputs held at VCM, with 20 uA sinks and a regulation amplifier each.
+       It is the drawn part of the macro.
+   * - mirrors
+     - 46 uA
+     - High-swing cascode PMOS and NMOS mirrors with a ratio of 0.5 onto the nodes A+ and A-, each
+       compensated with 12 pF of cap_cmim and clamped to the other within about 1 V.
+   * - output_stage
+     - 40 uA
+     - Two class-AB floating current sources, each of two matched CMOS inverters, that drive the
+       outputs and return the same currents to FBP and FBN.
+   * - feedback
+     - none
+     - rsil network: 17 units from FBP to INP and from FBN to INN, 11 units between FBP and FBN, which
+       set 1 + R2/R1 = 4.09 and a closed-loop gain of 4.0 with the loads.
+   * - cmfb
+     - 12 uA
+     - The output common-mode loop, through two 500 kohm rhigh resistors, and the node-A loop.
+   * - trim_dac
+     - up to 2.5 uA
+     - 63 units of 40 nA on the line NBT, steered into INP or INN.
+   * - bias
+     - 9 uA
+     - Reference mirror, power-down switches, the precharge of A+ and A- and the wake-up timer that
+       lands every bias line within 0.3 us of EN.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 11 20 53
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - INP, INN
+     - input
+     - VCM
+     - Photodiode, anode on INP. The input regulation is stable with the inputs open and with 0.5 to
+       20 pF across them.
+   * - OUTP, OUTN
+     - output
+     - VCM +/- 0.2 V
+     - Output currents into 10 kohm to VCM in parallel with 1 pF each.
+   * - VCM
+     - input
+     - VDD/2
+     - Mid-rail, the return of the loads. The macro draws no DC current from it.
+   * - IREF
+     - input
+     - about 0.8 V
+     - 5 uA sourced into the pin from a PMOS source while EN is high. The pin opens while EN is low,
+       so it rises to the source's supply.
+   * - EN
+     - input
+     - 0 or VDD
+     - High powers the amplifier. It must be low while VDD ramps.
+   * - TRIM0 to TRIM5
+     - input
+     - 0 or VDD
+     - Offset trim code, TRIM5 the MSB. Static in use.
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V, 0 V
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Least
+     - Greatest
+     - Unit
+   * - Supply VDD
+     - 3.0
+     - 3.6
+     - V
+   * - Ambient temperature
+     - -20
+     - 85
+     - C
+   * - Reference current into IREF
+     - 5
+     - 5
+     - uA
+   * - Capacitance across INP and INN
+     - 0
+     - 20
+     - pF
+   * - Ambient photocurrent
+     - 0.1
+     - 2
+     - uA
+   * - Differential output current, linear within 1%
+     -
+     - 35
+     - uA
+
+The sg13_hv devices are rated for a nominal 3.3 V. The specification's supply range reaches 3.6 V,
+and every device between the rails sees the whole supply while the macro is powered down. All figures
+below hold at 3.6 V in simulation, but device lifetime at 3.6 V is outside what this datasheet covers.
+No absolute maximum ratings are given beyond those of the devices.
+
+.. include:: characteristics.rst
+
+Notes on the table. The pulse bench steps the photocurrent by 2.5 uA over 100 nA of ambient with the
+trim code at 16, so its settled differential output is about 18.3 uA at tt, not 20 uA, and the 1%
+band is 0.2 uA. Settling counts from EN, with the photodiode charged by the step while EN was low.
+The noise figure is a .noise estimate of the input-referred current over 100 Hz to 100 kHz; ngspice
+has no periodic noise analysis and its devices are silent in a transient. Every figure is from
+|run|, except the curves that name another run.
+
+Typical performance curves
+--------------------------
+
+.. figure:: pulse_corners.png
+
+   Differential output current after EN at the three corners, for a pulse from the power-down
+   operating point and for a pulse after 8 us of power-down, with the 1% band.
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase of the unity-gain loop and of the gain-4 loop through the rsil network.
+
+.. figure:: settling_ambient.png
+
+   Settling after EN against the ambient photocurrent at tt (`make ambient`, doc/settling_ambient.csv).
+
+.. figure:: offset_trim.png
+
+   Input-referred offset current before and after trim over 10 mismatch seeds at each corner, and
+   after trim with 1 uA of offset added.
+
+.. figure:: noise_density.png
+
+   Input-referred noise current density at the three corners (.noise estimate).
+
+Power-down and wake-up
+----------------------
+
+While EN is low every bias line is pulled to its rail, the output stage is off, A+ and A- are held at
+VCM and IREF is released, so the macro draws only leakage. No bias line holds charge through
+power-down, so the first pulse after a long power-down settles as fast as a repeated one. When EN
+rises, a wake-up timer of about 0.2 us drives every bias line to its level with copies of its
+receiving device, and the loops then settle the output. The energy from EN to a settled output is
+about 0.35 nJ.
+
+EN must be low while VDD ramps. With EN tied to VDD there is no precharge of A+ and A-, which then
+reach VCM only from small sources, and the output is valid only 14.5 to 17.6 us after the start of a
+10 us ramp.
+
+Offset trim
+-----------
+
+The trim DAC adds 40 nA of input current a code, from -1.26 uA at code 0 to +1.26 uA at code 63, with
+code 31.5 at zero. The production procedure runs once at 27 C with the inputs open and the outputs
+into their loads:
+
+1. Power the part up from power-down at each trial code and read the differential output current
+   averaged over the last microsecond of a 7 us enable.
+2. Find the code by successive approximation from the MSB, keeping each bit while the output stays at
+   or below zero, then keep the nearer of that code and the next one up.
+3. Write the code to TRIM5 to TRIM0 and hold it there.
+
+diecoa/trim.py is the procedure, and the trim bench runs it on 10 mismatch seeds at each corner, with
+the result checked at -20, 27 and 85 C. A part with 1 uA of offset added, far from mid-code, trims as
+well.
+
+Use rules
+---------
+
+- EN low while VDD ramps. The repeated-pulse figures are for 8 us of power-down between pulses;
+  shorter power-down times were not simulated.
+- TRIM0 to TRIM5 static while EN is high. Each code moves the output by 160 nA, and a change while
+  EN is high was not simulated.
+- IREF from a current source that can rise to VDD when the pin opens.
+- Ambient photocurrent at most 2 uA for settling within 2 us at tt.
+- An input current beyond about 9 uA drives the output past its linear range. After an input of
+  four nominal steps the output returns within 1% in at most 3.3 us once the overload ends.
+
+Behavioural model
+-----------------
+
+Layout
+------
+
+The input stage is drawn by layout/input_stage.py as a hard block of 77,911 um2 with its matched
+devices in common centroid. It passes the kit's DRC and matches its schematic in LVS, and every bench
+of the whole circuit simulates it from its extracted netlist. The project's own rule script
+(layout/rules.py) measures the largest distance from N+ diffusion outside an NWell to a substrate tie
+(LU.b) and the spaces beside wide metal on the built GDS.
+
+.. figure:: input_stage_layout.png
+
+   The drawn input stage.
+
+Verification
+------------
+
+The rows of the table are held by `signoff run` at the three corners tt (tt devices, 3.3 V, 27 C),
+slow_cold (ss, 3.0 V, -20 C, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case
+passives), with 10 fixed mismatch seeds where matching matters. The crossings of supply, temperature
+and passives are run by `make crossings` and recorded in doc/crossings.rst. Antenna rules, device
+reliability and the blocks other than the input stage as drawn layout are not covered.
