@@ -401,7 +401,7 @@ class Row:
 
     def add_ties(self, kit):
         # tie pieces between the gate bars and the gate tracks, in the gaps that the gate
-        # stubs leave, so that no device is more than its finger width from a tie
+        # stubs leave, so that no device is much more than its finger width from a tie
         height = 0.78
         stubs = sorted(x for net, x, y, side, style in self.content.pins if side == "bottom")
         edges = [-2.0] + stubs + [self.content.width + 2.0]
