@@ -1,9 +1,9 @@
 PYTHON ?= python3
 PULSE_RUN = build/signoff/diecoa.sim.pulse/spec/pulse/tt
 
-.PHONY: all deps gmid cells layout layout-plot sizes test pulse signoff crossings clean
+.PHONY: all deps gmid cells layout model layout-plot sizes test pulse signoff crossings records clean
 
-all: deps gmid cells layout
+all: deps gmid cells layout model
 
 deps: build/deps.stamp
 
@@ -26,6 +26,12 @@ layout: build/gds/input_stage.gds
 build/gds/input_stage.gds: layout/input_stage.py cells/input_stage.sp build/deps.stamp
 	$(PYTHON) layout/input_stage.py --netlist cells/input_stage.sp --out $@
 
+model: build/model/diecoa.osdi
+
+build/model/diecoa.osdi: model/diecoa.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/input_stage.gds doc/input_stage_layout.png
 
@@ -44,6 +50,9 @@ signoff: all
 
 crossings: all
 	$(PYTHON) -m diecoa.crossings
+
+records: all
+	$(PYTHON) -m diecoa.records
 
 clean:
 	rm -rf build

@@ -190,3 +190,140 @@ def ratio_db(numerator, denominator):
     if denominator == 0:
         raise MeasureError("the common-mode response is exactly zero")
     return 20 * math.log10(abs(numerator) / abs(denominator))
+
+
+def _solve(matrix, vector):
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column_index in range(size):
+        pivot = max(range(column_index, size), key=lambda row: abs(rows[row][column_index]))
+        if abs(rows[pivot][column_index]) < 1e-300:
+            raise MeasureError("the fit's normal equations are singular")
+        rows[column_index], rows[pivot] = rows[pivot], rows[column_index]
+        for row in range(size):
+            if row != column_index:
+                factor = rows[row][column_index] / rows[column_index][column_index]
+                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column_index])]
+    return [rows[index][size] / rows[index][index] for index in range(size)]
+
+
+def _pole_model(freq, gain, poles):
+    return [gain / math.prod(1 + 1j * f / pole for pole in poles) for f in freq]
+
+
+def fit_poles(freq, response, count, guess=None, iterations=200):
+    """Gain and real poles (Hz, rising) of gain / prod(1 + j f / p) fitted to a complex response.
+
+    The fit is a damped Gauss-Newton on the complex logarithm, so that every
+    decade weighs alike. guess is a list of starting poles; by default they are
+    spread over the sweep.
+    """
+    _check_series(freq, response)
+    if freq[0] <= 0:
+        raise MeasureError("frequencies must be positive")
+    if count < 1 or len(freq) < count + 2:
+        raise MeasureError(f"{len(freq)} points cannot fix {count} poles")
+    if any(value == 0 for value in response):
+        raise MeasureError("the response is zero somewhere")
+    phase = [math.radians(value) for value in _unwrapped_phase(response)]
+    target = [complex(math.log(abs(value)), angle) for value, angle in zip(response, phase)]
+    if guess is None:
+        span = math.log(freq[-1] / freq[0])
+        guess = [freq[0] * math.exp(span * (index + 1) / (count + 1)) for index in range(count)]
+    if len(guess) != count or min(guess) <= 0:
+        raise MeasureError("the starting poles must be positive, one a pole")
+    params = [target[0].real] + [math.log(pole) for pole in guess]
+
+    def residuals(values):
+        poles = [math.exp(value) for value in values[1:]]
+        result = []
+        for f, wanted in zip(freq, target):
+            model = values[0] - sum(cmath.log(1 + 1j * f / pole) for pole in poles)
+            result.append(wanted - model)
+        return result
+
+    def cost(values):
+        return sum(abs(value) ** 2 for value in residuals(values))
+
+    damping = 1e-3
+    current = cost(params)
+    for _ in range(iterations):
+        poles = [math.exp(value) for value in params[1:]]
+        rows = []
+        for f in freq:
+            derivatives = [1.0] + [(1j * f / pole) / (1 + 1j * f / pole) for pole in poles]
+            rows.append(derivatives)
+        error = residuals(params)
+        size = len(params)
+        normal = [[sum((row[i].conjugate() * row[j]).real for row in rows) for j in range(size)] for i in range(size)]
+        gradient = [sum((row[i].conjugate() * value).real for row, value in zip(rows, error)) for i in range(size)]
+        improved = False
+        for _ in range(30):
+            largest = max(normal[i][i] for i in range(size))
+            damped = [[normal[i][j] + (damping * largest if i == j else 0) for j in range(size)] for i in range(size)]
+            step = _solve(damped, gradient)
+            trial = [value + delta for value, delta in zip(params, step)]
+            trial_cost = cost(trial)
+            if trial_cost < current:
+                params, improved = trial, True
+                damping = max(damping / 3, 1e-9)
+                break
+            damping *= 4
+        if not improved or current - trial_cost < 1e-14 * (1 + current):
+            current = min(current, trial_cost) if improved else current
+            break
+        current = trial_cost
+    poles = sorted(math.exp(value) for value in params[1:])
+    gain = math.exp(params[0])
+    if any(not math.isfinite(value) for value in [gain] + poles):
+        raise MeasureError("the pole fit diverged")
+    return gain, poles
+
+
+def fit_error(freq, response, gain, poles):
+    """Worst relative error of a pole fit over the sweep."""
+    return max(abs(model / value - 1) for model, value in zip(_pole_model(freq, gain, poles), response))
+
+
+def bandwidth_3db(freq, response, reference_frequency=None):
+    """Frequency where the magnitude first falls 3.01 dB below its value at the sweep's start."""
+    _check_series(freq, response)
+    if freq[0] <= 0:
+        raise MeasureError("frequencies must be positive")
+    magnitude = [abs(value) for value in response]
+    if min(magnitude) <= 0:
+        raise MeasureError("the response is zero somewhere")
+    reference = magnitude[0] if reference_frequency is None else value_at(freq, magnitude, reference_frequency)
+    level = 20 * math.log10(reference) - 10 * math.log10(2)
+    crossing = _log_crossing(freq, [20 * math.log10(value) for value in magnitude], level)
+    if crossing is None:
+        raise MeasureError("the response does not fall 3 dB within the sweep")
+    return crossing[0]
+
+
+def error_pct(value, reference):
+    if reference == 0:
+        raise MeasureError("the reference is zero")
+    return 100 * abs(value - reference) / abs(reference)
+
+
+def first_order_tau(time, y, start, stop, final=None):
+    """Time constant of the first-order lag that settles y with the same area, from start.
+
+    The area between the record and its final value, over the step, is the time
+    constant of a pure first-order lag and the delay plus the time constant of a
+    delayed one. final defaults to y at stop.
+    """
+    _check_series(time, y)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} is not inside the record")
+    initial = value_at(time, y, start)
+    if final is None:
+        final = value_at(time, y, stop)
+    if final == initial:
+        raise MeasureError("the record does not move in the window")
+    normalised = [(final - value) / (final - initial) for value in y]
+    tau = mean_between(time, normalised, start, stop) * (stop - start)
+    if not 0 < tau < (stop - start) / 3:
+        raise MeasureError(f"a time constant of {tau:g} s does not fit a window of {stop - start:g} s")
+    return tau

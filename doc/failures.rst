@@ -301,3 +301,25 @@ Trim operating points that failed
    operating point that failed on 'timestep too small', at various codes and temperatures. Each reading
    is now a 12 us power-up from the power-down operating point, as the tester sees it, averaged over its
    last microsecond and refused if it still moves by more than 2 nA.
+
+Model
+-----
+
+Model bench run time
+   Two 60 us optran operating points, one for each AC run of the loop, took most of two minutes. The
+   bench now runs both injections and the closed-loop transistors in one AC run, after a 25 us optran
+   that gave the same gain-4 loop gain as 60 us at tt (85.19 dB, 81.14 deg); 10 us read 77.1 dB.
+
+IREF pin voltage read as its current
+   A control-block vector named iref shadowed the node voltage v(IREF), so the pin voltage read 5 uV
+   and the model's IREF pin became a 1 S load. The vectors now carry names that no node has.
+
+Node-A hold released with the bias state
+   With node A's hold conductance scaled by one minus the bias state, it bled node A for microseconds
+   after EN, and the model's pulse settled to 0.2 uA in 1.14 us. The hold now follows EN itself, as the
+   precharge switches do, and only the output stage's transconductance follows the bias state (1.04 us
+   at tt, against 0.66 us on the transistors).
+
+Pulse train record times
+   wrdata's default ten digits printed neighbouring time points near one second alike, and the
+   measurement refused the record. The record deck prints 15 digits.

@@ -55,7 +55,12 @@ The start-up, overload and linear-range rows were added after that run; at the f
 doc/crossings.rst the output starts within 12.9 to 16.1 us of a supply ramp with EN tied to VDD, recovers
 within 2.3 to 3.3 us after an overload of four nominal steps, and keeps its gain within 1% up to 34.9 to
 37.0 uA. At those crossings every row holds except the bias wake-up at slow and hot, which stands in
-signoff/pending with the model row and the parts that are not built yet.
+signoff/pending with the parts that are not built yet.
+
+The model bench was added after that run as well. With `signoff sim signoff/diecoa.toml model` at the
+three corners, the Verilog-A model's closed-loop bandwidth is within 2.0%, 2.2% and 2.1% of the
+transistors' (tt, slow_cold, fast_hot), against the 15% of row model_agreement. doc/model.rst describes
+the model and where each of its parameters comes from.
 
 ## Layout
 
@@ -94,7 +99,9 @@ $PDK_ROOT and the sign-off tool `signoff`, all of which the machine image provid
 
 Runs too long for CI are make targets whose results are committed. `make crossings` runs every bench but
 gain and trim at the crossings of the supply, temperature and passive ranges and writes
-doc/crossings.rst. `make layout-plot` draws doc/input_stage_layout.png from the built GDS.
+doc/crossings.rst. `make layout-plot` draws doc/input_stage_layout.png from the built GDS. `make records`
+runs the pulse-train and linearity records through the Verilog-A model, with the parameters of the tt
+model bench run of `make signoff`, and writes build/records/records.txt.
 
 ## Sign-off
 
@@ -115,7 +122,8 @@ failed stands in signoff/pending with its reason, which CI prints.
 | benches/ | ngspice decks, the shared bench fixture, the pulse circuit shared by two decks and the trim circuit |
 | layout/ | the drawing script of the input stage and the script that plots it |
 | sizing/ | gm/ID table generator and the sizing script with one table a block |
-| diecoa/ | Python: the bench measurements, the production trim procedure, the crossings run and the plot |
+| model/ | the Verilog-A model, compiled by `make model` |
+| diecoa/ | Python: the bench measurements, the production trim procedure, the model bench, the records, the crossings run and the plot |
 | signoff/ | the two configurations, the locked limits copies and the pending list |
 | tests/ | pytest cases, tests/cases/ for inputs written here |
-| doc/ | architecture as built, design review table, design-failure notes, the crossings record and plots |
+| doc/ | architecture as built, the model, design review table, design-failure notes, the crossings record and plots |
