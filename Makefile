@@ -1,5 +1,6 @@
 PYTHON ?= python3
 PULSE_RUN = build/signoff/diecoa.sim.pulse/spec/pulse/tt
+MODEL_RUN ?= build/signoff/diecoa/spec/model/tt
 
 .PHONY: all deps gmid cells layout model layout-plot sizes test pulse signoff crossings records clean
 
@@ -52,7 +53,7 @@ crossings: all
 	$(PYTHON) -m diecoa.crossings
 
 records: all
-	$(PYTHON) -m diecoa.records
+	$(PYTHON) -m diecoa.records $(MODEL_RUN)
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 from .measure import (bandwidth_3db, double_injection, error_pct, fit_error, fit_poles, first_order_tau,
-                      loop_margins, mean_between)
+                      loop_margins, mean_between, value_at)
 from .waves import MeasureError, column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -138,7 +138,7 @@ Vcam CAM 0 dc {{vdd/2}} ac 1
 .control
 set num_threads=1
 save v(INPv) v(INNv) v(RIPv) v(RINv) i(Vppi) i(Vpni) v(xcur.ap) v(xcur.an) i(Vfpi) i(Vfni)
-save i(Vlpi) i(Vlni) v(OUTPi) v(OUTNi) v(VCMi) i(Vmpd) i(Vmnd) i(Vnip) i(Vnfn) i(Vcam)
+save i(Vlpi) i(Vlni) v(OUTPi) v(OUTNi) v(VCMi) i(Vmpd) i(Vmnd) i(Vnip) i(Vnfn) i(Vcam) v(INPi) v(INNi)
 {OPTRAN}
 ac {SWEEP}
 let tv = -(v(RIPv) - v(RINv)) / (v(INPv) - v(INNv))
@@ -151,9 +151,12 @@ let closed = (i(Vmpd) - i(Vmnd)) / 2
 let inet2 = i(Vnip)
 let inet1 = i(Vnfn)
 let icap = i(Vcam)
+* input node's voltage and the current into it, the injection's 2 included
+let vin = v(INPi) - v(INNi)
+let iin = i(Vppi) - i(Vpni) + 2
 set wr_singlescale
 set wr_vecnames
-wrdata ac.txt tv ti vad ifb iload vload closed inet2 inet1 icap
+wrdata ac.txt tv ti vad ifb iload vload closed inet2 inet1 icap vin iin
 .endc
 .end
 """
@@ -278,13 +281,24 @@ def extract(ac, low, high, overload):
     freq = _real(column(ac, "frequency"))
     loop = double_injection(column(ac, "tv"), column(ac, "ti"))
     *_, unity_hz, _, _ = loop_margins(freq, loop)
+
+    # regulated input resistance at the crossover, the photodiode taken off the input node
+    amplifier = [1 / (current / voltage - 2j * math.pi * f * PHOTODIODE)
+                 for f, voltage, current in zip(freq, column(ac, "vin"), column(ac, "iin"))]
+    rin = value_at(freq, [value.real for value in amplifier], unity_hz) / 2
+    if rin <= 0:
+        raise ModelError(f"the regulated inputs read {rin:g} ohm at {unity_hz:g} Hz")
+    input_pole = 1 / (2 * math.pi * 2 * rin * PHOTODIODE)
+
+    # with the input pole known, the dominant pole and one more, which stands for the mirrors and the rest
     span = [index for index, f in enumerate(freq) if f <= FIT_SPAN * unity_hz]
-    fit_freq, fit_loop = [freq[index] for index in span], [loop[index] for index in span]
-    loop_gain, poles = fit_poles(fit_freq, fit_loop, 3)
+    fit_freq = [freq[index] for index in span]
+    fit_loop = [loop[index] * (1 + 1j * freq[index] / input_pole) for index in span]
+    loop_gain, poles = fit_poles(fit_freq, fit_loop, 2)
     misfit = fit_error(fit_freq, fit_loop, loop_gain, poles)
     if misfit > FIT_LIMIT:
-        raise ModelError(f"the three-pole fit misses the loop gain by {misfit:.1%}")
-    dominant, input_pole, mirror_pole = poles
+        raise ModelError(f"the pole fit misses the loop gain by {misfit:.1%}")
+    dominant, mirror_pole = poles
 
     r2, r1 = network(ac)
     beta = r1 / (r1 + r2)
@@ -298,7 +312,6 @@ def extract(ac, low, high, overload):
     load = abs(vload / iload)
     rout = 2 * load * share / (1 - share)
     ka = loop_gain / (ra * gmo * beta)
-    rin = 1 / (2 * math.pi * input_pole * 2 * PHOTODIODE)
 
     closed = column(ac, "closed")
     gain = abs(closed[0])

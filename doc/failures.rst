@@ -310,6 +310,12 @@ Model bench run time
    bench now runs both injections and the closed-loop transistors in one AC run, after a 25 us optran
    that gave the same gain-4 loop gain as 60 us at tt (85.19 dB, 81.14 deg); 10 us read 77.1 dB.
 
+Input pole taken from the fit
+   A fit of three free poles to the loop gain put the upper two at 6.9 and 14.3 MHz at tt and at one
+   frequency at fast_hot, and naming the lower one the input pole gave 576 ohm for each input. The
+   input node's own impedance reads 168 ohm there, so the input pole lies near 24 MHz. rin now comes
+   from that impedance, and the fit holds the input pole.
+
 IREF pin voltage read as its current
    A control-block vector named iref shadowed the node voltage v(IREF), so the pin voltage read 5 uV
    and the model's IREF pin became a 1 S load. The vectors now carry names that no node has.

@@ -47,10 +47,10 @@ in its run folder.
      - Taken from
    * - rin
      - regulated input resistance to VCM
-     - the input pole of the loop-gain fit, with the 20 pF photodiode
+     - the input node's impedance in the loop run, less the photodiode, at the loop's unity crossing
    * - fmirror
      - mirror pole
-     - the loop-gain fit
+     - the loop-gain fit, with the input pole held
    * - ka, ra, ca
      - current gain into node A, its resistance and capacitance
      - ca from an ac run of the node-A cap_cmim of the mirrors, ra from the fit's dominant pole, ka from
@@ -77,10 +77,14 @@ in its run folder.
      - VDD current on and off, IREF current and pin voltage
      - the power-up at code 16, over its last microsecond and before EN
 
-The loop gain comes from the gain-4 loop opened for AC by double injection, as in the loop bench. Three
-real poles are fitted to the complex loop gain up to three times its unity crossing, where the fit
-stays within 2%. The two upper poles cannot be told apart by the fit, so the lower is taken as the
-input pole and the upper as the mirror pole, and at fast_hot the fit puts them together.
+The loop gain comes from the gain-4 loop opened for AC by double injection, as in the loop bench. The
+regulated inputs are about 10 ohm each at DC, where the regulation amplifier's hold zero leaves its full
+gain, and rise to about 170 ohm above 0.3 MHz at tt. rin is read at the gain-4 loop's unity crossing,
+which puts the input pole with the photodiode near 24 MHz. With that pole held, the gain and two real
+poles are fitted to the complex loop gain up to three times its unity crossing, where the fit stays
+within 3% (1.9%, 1.6% and 2.9% at tt, slow_cold and fast_hot). The upper fitted pole stands for the
+mirrors together with the feedback terminals and the other poles of the loop, so fmirror reads lower
+than the mirrors alone.
 
 Agreement
 ---------
@@ -102,3 +106,24 @@ Records
 `signoff run`, or of the run folder given on the command line, and writes build/records/records.txt. It
 runs a one-second train of 100 LED pulses, each with EN high for 12 us from power-down, and samples each
 pulse's output with the LED on and dark, and it sweeps the differential input at DC for the linearity.
+
+With the parameters of `signoff sim signoff/diecoa.toml model --corner tt`, the records read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Figure
+     - tt
+   * - modulation depth recovered from a 1% modulation (modulation_out_pct)
+     - 0.999996%
+   * - worst pulse against the DC gain times its input (settling_error_pct)
+     - 0.00065%
+   * - deviation from a straight line up to 20 uA (deviation_20ua_pct)
+     - 0.00071% of 20 uA
+   * - output within 1% of the line (linear_range_ua)
+     - 36.8 uA
+
+The model's wake-up is a first-order lag of the bias state, and its pulse from power-down settles to
+within 0.2 uA 1.03 us after EN at tt, where the pulse bench reads 0.66 us on the transistors. The model
+therefore does not stand in for the settling rows, and its samples are taken 7.5 us after EN.

@@ -67,8 +67,8 @@ module diecoa(INP, INN, OUTP, OUTN, VCM, IREF, EN, TRIM0, TRIM1, TRIM2, TRIM3, T
         sensed = V(mirror, VSS) / rscale;
 
         // node a, held at rest while EN is low
-        // the hold follows EN itself, as the precharge switches do; released with the bias state it
-        // would bleed node a for microseconds after wake-up
+        // the hold follows EN itself, as the precharge switches do, because a hold released with the
+        // bias state bleeds node a for microseconds after wake-up
         drive = 0.5 * ka * sensed;
         I(ap, VSS) <+ V(ap, VSS) / ra + ddt(ca * V(ap, VSS)) - drive;
         I(an, VSS) <+ V(an, VSS) / ra + ddt(ca * V(an, VSS)) + drive;

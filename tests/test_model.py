@@ -124,14 +124,18 @@ def test_bench_outside_signoff_fails(monkeypatch):
 
 def synthetic_runs(offset=30e-9, step=41e-9, tau=60e-9, gain=4.0):
     freq = sweep()
-    loop = poles_response(freq, 10 ** (85.5 / 20), [36.5, 7e6, 15e6])
+    rin = 170.0
+    input_pole = 1 / (2 * math.pi * 2 * rin * 20e-12)
+    loop = poles_response(freq, 10 ** (85.5 / 20), [36.5, 6e6, input_pole])
+    node = [1 / (1 / (2 * rin) + 2j * math.pi * f * 20e-12) for f in freq]
     # equal injection ratios of 2T + 1 give the loop gain T
     injected = [2 * value + 1 for value in loop]
     gmo, share, load, r2, r1, ca = 215e-6, 0.98, 10e3, 76e3, 24.6e3, 12e-12
     ac = {"frequency": freq, "tv": injected, "ti": injected, "vad": [1.0] * len(freq),
           "ifb": [gmo] * len(freq), "iload": [share * gmo] * len(freq), "vload": [share * gmo * load] * len(freq),
           "closed": poles_response(freq, gain, [0.8e6]), "inet2": [1 / r2] * len(freq),
-          "inet1": [1 / (2 * r1)] * len(freq), "icap": [2j * math.pi * f * ca for f in freq]}
+          "inet1": [1 / (2 * r1)] * len(freq), "icap": [2j * math.pi * f * ca for f in freq],
+          "vin": [2e-3 * value for value in node], "iin": [2e-3] * len(freq)}
     time = [index * 10e-9 for index in range(1201)]
     edge = model.ENABLE_EDGE
 
@@ -155,8 +159,9 @@ def test_extraction_returns_the_parameters_put_in():
     assert figures["dominant_pole_hz"] == pytest.approx(36.5, rel=1e-3)
     assert params["ca"] == pytest.approx(12e-12, rel=1e-6)
     assert params["ra"] == pytest.approx(1 / (2 * math.pi * 36.5 * 12e-12), rel=1e-3)
-    assert params["rin"] == pytest.approx(1 / (2 * math.pi * 7e6 * 40e-12), rel=0.05)
-    assert params["fmirror"] == pytest.approx(15e6, rel=0.05)
+    assert params["rin"] == pytest.approx(170.0, rel=1e-6)
+    assert figures["input_pole_mhz"] == pytest.approx(23.4, rel=0.01)
+    assert params["fmirror"] == pytest.approx(6e6, rel=1e-3)
     assert params["ka"] * params["ra"] * params["gmo"] == pytest.approx(10 ** (85.5 / 20) * (1 + 76 / 24.6), rel=1e-3)
     assert params["gmo"] == pytest.approx(215e-6)
     assert params["rout"] == pytest.approx(2 * 10e3 * 0.98 / 0.02)
@@ -184,4 +189,11 @@ def test_extraction_refuses_a_missing_column():
     ac, low, high, overload = synthetic_runs()
     del ac["icap"]
     with pytest.raises(MeasureError):
+        model.extract(ac, low, high, overload)
+
+
+def test_extraction_refuses_an_input_that_is_not_resistive():
+    ac, low, high, overload = synthetic_runs()
+    ac["vin"] = [-value for value in ac["vin"]]
+    with pytest.raises(model.ModelError):
         model.extract(ac, low, high, overload)

@@ -58,7 +58,7 @@ within 2.3 to 3.3 us after an overload of four nominal steps, and keeps its gain
 signoff/pending with the parts that are not built yet.
 
 The model bench was added after that run as well. With `signoff sim signoff/diecoa.toml model` at the
-three corners, the Verilog-A model's closed-loop bandwidth is within 2.0%, 2.2% and 2.1% of the
+three corners, the Verilog-A model's closed-loop bandwidth is within 1.6%, 1.2% and 2.1% of the
 transistors' (tt, slow_cold, fast_hot), against the 15% of row model_agreement. doc/model.rst describes
 the model and where each of its parameters comes from.
 
