@@ -9,9 +9,11 @@ NOISE_NAME ?= $(RUN_NAME)
 AMBIENT = 0.1u,0.3u,0.5u,1u,1.5u,2u
 AMBIENT_RUN = build/ambient
 
-.PHONY: all deps gmid cells layout layout-plot sizes test pulse signoff crossings figures ambient characteristics clean
+MODEL_RUN ?= build/signoff/diecoa/spec/model/tt
 
-all: deps gmid cells layout
+.PHONY: all deps gmid cells layout model layout-plot sizes test pulse signoff crossings figures ambient records characteristics clean
+
+all: deps gmid cells layout model
 
 deps: build/deps.stamp
 
@@ -33,6 +35,12 @@ layout: build/gds/input_stage.gds
 
 build/gds/input_stage.gds: layout/input_stage.py cells/input_stage.sp build/deps.stamp
 	$(PYTHON) layout/input_stage.py --netlist cells/input_stage.sp --out $@
+
+model: build/model/diecoa.osdi
+
+build/model/diecoa.osdi: model/diecoa.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/input_stage.gds doc/input_stage_layout.png
@@ -64,6 +72,9 @@ crossings: all
 
 characteristics:
 	$(PYTHON) -m diecoa.datasheet --run build/signoff/diecoa --input-stage build/signoff/input_stage --run-name "$(RUN_NAME)"
+
+records: all
+	$(PYTHON) -m diecoa.records $(MODEL_RUN)
 
 clean:
 	rm -rf build

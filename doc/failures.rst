@@ -311,3 +311,31 @@ Trim operating points that failed
    At 7 us, with a largest time step of 100 ns in place of 20 ns, every reading of a nominal part at
    slow_cold moved by at most 0.2 nA and the run took 2.5 in place of 3.9 minutes
    (`signoff sim signoff/diecoa.toml trim --corner slow_cold --samples 0`, before and after).
+
+Model
+-----
+
+Model bench run time
+   Two 60 us optran operating points, one for each AC run of the loop, took most of two minutes. The
+   bench now runs both injections and the closed-loop transistors in one AC run, after a 25 us optran
+   that gave the same gain-4 loop gain as 60 us at tt (85.19 dB, 81.14 deg); 10 us read 77.1 dB.
+
+Input pole taken from the fit
+   A fit of three free poles to the loop gain put the upper two at 6.9 and 14.3 MHz at tt and at one
+   frequency at fast_hot, and naming the lower one the input pole gave 576 ohm for each input. The
+   input node's own impedance reads 168 ohm there, so the input pole lies near 24 MHz. rin now comes
+   from that impedance, and the fit holds the input pole.
+
+IREF pin voltage read as its current
+   A control-block vector named iref shadowed the node voltage v(IREF), so the pin voltage read 5 uV
+   and the model's IREF pin became a 1 S load. The vectors now carry names that no node has.
+
+Node-A hold released with the bias state
+   With node A's hold conductance scaled by one minus the bias state, it bled node A for microseconds
+   after EN, and the model's pulse settled to 0.2 uA in 1.14 us. The hold now follows EN itself, as the
+   precharge switches do, and only the output stage's transconductance follows the bias state (1.04 us
+   at tt, against 0.66 us on the transistors).
+
+Pulse train record times
+   wrdata's default ten digits printed neighbouring time points near one second alike, and the
+   measurement refused the record. The record deck prints 15 digits.
