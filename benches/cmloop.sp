@@ -32,7 +32,7 @@ Iia 0 ACM dc 0 ac 0
 * the nodes a reach VCM only after tens of microseconds from a cold start, and a direct operating
 * point fails even with every signal node set to VCM, so the operating point comes from a long
 * transient; the levels it reached are printed for comparison with the pulse bench
-optran 0 0 0 100n 60u 0
+optran 0 0 0 100n 25u 0
 op
 let acm_mv = 1e3 * ((v(AP) + v(AN)) / 2 - v(VCM))
 let ocm_mv = 1e3 * ((v(OUTP) + v(OUTN)) / 2 - v(VCM))

@@ -40,7 +40,7 @@ Iin4 0 INN4 dc 0 ac 0
 * the nodes a reach VCM only after tens of microseconds from a cold start, and a direct operating
 * point fails even with every signal node set to VCM, so the operating point comes from a long
 * transient; the levels it reached are printed for comparison with the pulse bench
-optran 0 0 0 100n 60u 0
+optran 0 0 0 100n 25u 0
 op
 let acm1_mv = 1e3 * ((v(xu.ap) + v(xu.an)) / 2 - v(VCM))
 let ocm1_mv = 1e3 * ((v(OUTP1) + v(OUTN1)) / 2 - v(VCM))

@@ -158,7 +158,7 @@ the same netlists, unless the row names another run.
        fallback, which can leave a node unsettled.
      - medium
      - A direct operating point with every signal node set to VCM by .nodeset failed (see the
-       design-failure notes), so each AC bench keeps a 60 us transient operating point and prints the
+       design-failure notes), so each AC bench keeps a 25 us transient operating point and prints the
        node-A and output common-mode voltages it ran at (acm_mv, ocm_mv). They read -1.2 to -1.4 mV and
        0.0 to 0.02 mV, against -1.4 to -1.6 mV and 0.0 to 0.02 mV at the end of the pulse bench's long
        enable.

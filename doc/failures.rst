@@ -260,14 +260,21 @@ Slow cold start of the A nodes
    With EN high from the first instant (no precharge), the A nodes charge from 1 uA sources into the
    node capacitance and need tens of microseconds to reach VCM. The default 10 us transient operating
    point stopped on that ramp, in a state with the A nodes near 0.6 V, and the loop bench read 9 dB of
-   loop gain. The AC benches take their operating point from a 60 us transient. In use, the precharge of
+   loop gain. The AC benches take their operating point from a 25 us transient. In use, the precharge of
    A+ and A- while EN is low avoids the ramp, and the pin table requires EN low while VDD ramps.
 
 Direct operating point with nodesets
    A direct operating point of the loop bench with every signal node set to VCM by .nodeset failed
    gmin and source stepping and fell back to a 10 us transient that left the A nodes at 0.47 V (tt). The
-   AC benches keep the 60 us transient and print the node-A and output common-mode voltages they ran at
+   AC benches keep a long transient and print the node-A and output common-mode voltages they ran at
    (acm_mv, ocm_mv), which match the pulse bench's settled values within a few millivolts.
+
+Length of the AC operating point
+   The 60 us transient of the loop, cmloop, noise and cmrr benches took most of two minutes a run. A
+   25 us transient gives the same figures to the printed digits: loop gain_db, pm_deg, gm_db and pm4_deg
+   at slow_cold and fast_hot, cmloop pm_deg at fast_hot (57.012 deg), noise in_rms_na at tt (1.0534 nA),
+   and acm_mv within 0.1 uV (`signoff sim` of each bench before and after). A 10 us transient read
+   77.1 dB of gain-4 loop gain against 85.2 dB at tt (model bench run).
 
 Settling at slow_cold
 ---------------------
