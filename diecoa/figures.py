@@ -37,11 +37,10 @@ def _corner_folder(run, bench, corner):
     return Path(str(run).format(corner=corner)) / bench / corner
 
 
-def _footnote(figure, text):
-    figure.text(0.01, 0.01, text, fontsize=7, color="0.3", ha="left", va="bottom")
-
-
-def _save(figure, png):
+def _save(figure, png, note, bottom):
+    # the footnote names the run below the axes
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    figure.text(0.01, 0.01, note, fontsize=7, color="0.3", ha="left", va="bottom")
     png = Path(png)
     png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png, dpi=DPI)
@@ -105,9 +104,7 @@ def pulse_corners(run, png, note):
     zoom.legend(fontsize=7, loc="lower right")
     zoom.grid(True, alpha=0.3)
     full.set_title("Output current after EN, first and repeated pulse", fontsize=10)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    _footnote(figure, note)
-    _save(figure, png)
+    _save(figure, png, note, 0.03)
 
 
 # loop gain at the corners
@@ -139,9 +136,7 @@ def loop_gain(run, png, note):
     phase.set_xlabel("frequency (Hz)")
     phase.grid(True, which="both", alpha=0.3)
     magnitude.set_title("Differential loop gain, unity-gain and gain-4 feedback", fontsize=10)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    _footnote(figure, note)
-    _save(figure, png)
+    _save(figure, png, note, 0.03)
 
 
 # settling against ambient current
@@ -192,9 +187,7 @@ def settling_ambient(source, png, note):
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     axis.set_title("Settling after EN against ambient current, tt", fontsize=10)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    _footnote(figure, note.format(run=table["run"][0]))
-    _save(figure, png)
+    _save(figure, png, note.format(run=table["run"][0]), 0.05)
 
 
 # offset before and after trim
@@ -274,9 +267,7 @@ def offset_trim(run, png, note):
     axis.grid(True, axis="y", alpha=0.3)
     axis.legend(fontsize=7, loc="upper center", ncol=2)
     axis.set_title("Input-referred offset over the mismatch samples", fontsize=10)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    _footnote(figure, note)
-    _save(figure, png)
+    _save(figure, png, note, 0.05)
 
 
 # input noise density
@@ -311,9 +302,7 @@ def noise_density(run, png, note):
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8, title="integrated 100 Hz to 100 kHz", title_fontsize=8)
     axis.set_title("Input-referred noise current density, .noise estimate", fontsize=10)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    _footnote(figure, note)
-    _save(figure, png)
+    _save(figure, png, note, 0.05)
 
 
 FIGURES = {"pulse_corners": (pulse_corners, "pulse"), "loop_gain": (loop_gain, "loop"),

@@ -9,13 +9,13 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 from .measure import (bandwidth_3db, double_injection, error_pct, fit_error, fit_poles, first_order_tau,
                       loop_margins, mean_between, value_at)
+from .ngshared import command_bench
 from .waves import MeasureError, column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,7 +39,15 @@ OFF_WINDOW = (0.2e-6, 0.9e-6)
 # the pole fit spans the loop's crossover and a little more, below the resonances near 10 MHz
 FIT_SPAN = 3.0
 FIT_LIMIT = 0.05
-MINUTES = 20
+
+
+# supplies, mid-rail and reference, as the benches of benches/ feed them
+SUPPLIES = """Vdd VDD 0 {vdd}
+Vddb VDDB 0 {vdd}
+Vcm VCMS 0 {vdd/2}
+Rcm VCMS VCM 1k
+Xiref IREFS VDDB 0 iref_source
+Viref IREFS IREF 0"""
 
 
 class ModelError(Exception):
@@ -172,12 +180,7 @@ def power_up_deck(header, netlist):
 .include {ROOT / 'benches/fixture.sp'}
 .param code={CODE}
 .param added=0
-Vdd VDD 0 {{vdd}}
-Vddb VDDB 0 {{vdd}}
-Vcm VCMS 0 {{vdd/2}}
-Rcm VCMS VCM 1k
-Xiref IREFS VDDB 0 iref_source
-Viref IREFS IREF 0
+{SUPPLIES}
 Ven ENS 0 PWL(0 0 1u 0 1.005u {{vdd}})
 Ren ENS EN 1k
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive code={{code}}
@@ -249,11 +252,8 @@ def run(folder, name, text):
     deck = Path(folder) / name
     deck.write_text(text)
     log = deck.with_suffix(".log")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=MINUTES * 60, env=dict(os.environ, PDK="ihp-sg13g2"))
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{deck.name} ran past {MINUTES} minutes") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
     log.write_text(done.stdout + done.stderr)
     found = _FAILURE.search(done.stdout + done.stderr)
     if done.returncode != 0 or found:
@@ -371,24 +371,9 @@ def compare(freq, transistors, model):
             "transistor_bandwidth_mhz": transistor_bw / 1e6, "model_gain": abs(model[0])}
 
 
-def _environment():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-    if missing:
-        raise ModelError(f"{', '.join(missing)} not set; run this through signoff")
-    header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    for path in (header, netlist, OSDI):
-        if not path.is_file():
-            raise ModelError(f"{path} is missing")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not kit.is_file():
-        raise ModelError(f"{kit} is missing")
-    shutil.copy(kit, folder / ".spiceinit")
-    return header, netlist, folder
-
-
 def main():
     try:
-        header, netlist, folder = _environment()
+        header, netlist, folder = command_bench(ModelError, OSDI)
         run(folder, "powerup.sp", power_up_deck(header, netlist))
         run(folder, "ac.sp", transistor_ac_deck(header, netlist))
         ac = read_table(folder / "ac.txt")

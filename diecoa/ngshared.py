@@ -3,10 +3,33 @@
 import ctypes
 import ctypes.util
 import os
+import shutil
+from pathlib import Path
 
 
 class SpiceError(Exception):
     """ngspice failed or gave no value."""
+
+
+def command_bench(error, *needed):
+    """Header, netlist and folder of a command bench, with the kit's .spiceinit copied into the folder.
+
+    error is the exception raised for anything missing, and needed lists more files that must exist.
+    """
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise error(f"{', '.join(missing)} not set; run this through signoff")
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist, *needed):
+        if not Path(path).is_file():
+            raise error(f"{path} is missing")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not kit.is_file():
+        raise error(f"{kit} is missing")
+    shutil.copy(kit, folder / ".spiceinit")
+    os.environ["PDK"] = "ihp-sg13g2"
+    return header, netlist, folder
 
 
 class _VectorInfo(ctypes.Structure):

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from .measure import _solve, mean_between, value_at
-from .model import OSDI, ROOT, ModelError, run
+from .model import OSDI, ROOT, SUPPLIES, ModelError, run
 from .waves import MeasureError, column, read_table
 
 DEFAULT_RUN = ROOT / "build/signoff/diecoa/spec/model/tt"
@@ -47,12 +47,7 @@ def _bench(header, params, source, control):
     return f"""diecoa model records
 .include {header}
 .include {ROOT / 'benches/fixture.sp'}
-Vdd VDD 0 {{vdd}}
-Vddb VDDB 0 {{vdd}}
-Vcm VCMS 0 {{vdd/2}}
-Rcm VCMS VCM 1k
-Xiref IREFS VDDB 0 iref_source
-Viref IREFS IREF 0
+{SUPPLIES}
 Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive code=16
 Cpd INP INN 20p
 {source}

@@ -6,12 +6,11 @@ prints code, offset_before_na and offset_after_na.
 """
 
 import os
-import shutil
 import sys
 from pathlib import Path
 
 from .measure import mean_between
-from .ngshared import Spice, SpiceError
+from .ngshared import Spice, SpiceError, command_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 6
@@ -79,22 +78,6 @@ def _deck(folder, header, netlist):
     return path
 
 
-def _environment():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-    if missing:
-        raise TrimError(f"{', '.join(missing)} not set; run this through signoff")
-    header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    for path in (header, netlist):
-        if not path.is_file():
-            raise TrimError(f"{path} is missing")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not kit.is_file():
-        raise TrimError(f"{kit} is missing")
-    shutil.copy(kit, folder / ".spiceinit")
-    os.environ["PDK"] = "ihp-sg13g2"
-    return header, netlist, folder
-
-
 def _measure(spice, code, temp, added=0.0):
     """Output after a power-up at one code and temperature: the mean over the last microsecond."""
     # the bench's source carries half the differential input out of INN and into INP
@@ -136,7 +119,7 @@ def simulator(deck):
 
 def main():
     try:
-        header, netlist, folder = _environment()
+        header, netlist, folder = command_bench(TrimError)
         figures = procedure(simulator(_deck(folder, header, netlist)))
     except (TrimError, SpiceError) as error:
         sys.exit(f"trim: {error}")
