@@ -22,8 +22,10 @@ FAR_OFFSET = 1e-6
 # each reading powers the part up from its power-down state, as the tester does, and averages the
 # output over the last microsecond; a direct operating point failed on some mismatch samples
 POWER_UP_STEP = "10n"
-POWER_UP_END = 7e-6
-POWER_UP_MAX_STEP = "100n"
+POWER_UP_END = 12e-6
+# a 100 ns largest step reads the same as 20 ns and is faster, but it stopped on one power-up at
+# -20 C, so a power-up that stops is run once more with the finer step
+POWER_UP_MAX_STEPS = ("100n", "20n")
 MEAN_WINDOW = 1e-6
 SETTLED_DRIFT = 2e-9
 
@@ -83,11 +85,16 @@ def _measure(spice, code, temp, added=0.0):
     # the bench's source carries half the differential input out of INN and into INP
     spice.command(f"alterparam added={added / 2:.6g}")
     spice.command(f"alterparam code={code}")
-    spice.command("reset")
-    spice.command(f"option temp={temp}")
-    spice.command(f"tran {POWER_UP_STEP} {POWER_UP_END} 0 {POWER_UP_MAX_STEP}")
-    text = "".join(spice.log[-20:]).lower()
-    if any(mark in text for mark in ("aborted", "could not be simulated", "timestep too small")):
+    for max_step in POWER_UP_MAX_STEPS:
+        spice.command("reset")
+        spice.command(f"option temp={temp}")
+        start = len(spice.log)
+        spice.command(f"tran {POWER_UP_STEP} {POWER_UP_END} 0 {max_step}")
+        text = "".join(spice.log[start:]).lower()
+        if not any(mark in text for mark in ("aborted", "could not be simulated", "timestep too small")):
+            break
+        print(f"note: the power-up at code {code}, {temp:g} C stopped with a largest step of {max_step}")
+    else:
         raise SpiceError(f"the power-up failed at code {code}, {temp} C")
     time = spice.vector("time")
     out = [plus - minus for plus, minus in zip(spice.vector("vmp#branch"), spice.vector("vmn#branch"))]

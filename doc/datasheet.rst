@@ -243,6 +243,22 @@ Use rules
 Behavioural model
 -----------------
 
+model/diecoa.va is a Verilog-A model of the macro for OpenVAF, with the pins of the diecoa subcircuit
+in the same order (`make model` compiles it to build/model/diecoa.osdi, and ngspice loads it with
+`pre_osdi`). It holds the regulated inputs, the mirror pole, the gain and capacitance of nodes A+ and
+A-, the output stage with its current limit, the rsil network, the offset current and the trim step
+read from the TRIM pins, and a wake-up that follows the EN voltage through the bias time constant,
+with the supply current following it. The document "Verilog-A model" gives its equations.
+
+The model bench takes every parameter from short simulations of the transistors at the same corner
+and in the same run, then runs the model and the transistors in one closed-loop gain-4 bench. The
+table above gives both -3 dB bandwidths and their difference. The model's wake-up is a first-order lag,
+so its pulse settles later than the transistors' and it does not stand in for the settling figures.
+
+Records too long for sign-off run through the model (`make records`):
+
+|records|
+
 Layout
 ------
 
@@ -250,7 +266,8 @@ The input stage is drawn by layout/input_stage.py as a hard block of 77,911 um2 
 devices in common centroid. It passes the kit's DRC and matches its schematic in LVS, and every bench
 of the whole circuit simulates it from its extracted netlist. The project's own rule script
 (layout/rules.py) measures the largest distance from N+ diffusion outside an NWell to a substrate tie
-(LU.b) and the spaces beside wide metal on the built GDS.
+(LU.b) and the spaces beside wide metal on the built GDS. The table above gives its figures, and the
+same run found no pair of lines within twice a wide-metal rule's space.
 
 .. figure:: input_stage_layout.png
 
@@ -262,5 +279,9 @@ Verification
 The rows of the table are held by `signoff run` at the three corners tt (tt devices, 3.3 V, 27 C),
 slow_cold (ss, 3.0 V, -20 C, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case
 passives), with 10 fixed mismatch seeds where matching matters. The crossings of supply, temperature
-and passives are run by `make crossings` and recorded in doc/crossings.rst. Antenna rules, device
-reliability and the blocks other than the input stage as drawn layout are not covered.
+and passives are run by `make crossings` and recorded in the document "Crossings", where every row
+holds. Three planted faults, each a slip applied to a copy of the project, must be caught by the run: a
+2R1 unit left out by the feedback generator (caught by the closed-loop gain), one compensation plate
+left out of A+ (caught by the unity-gain gain margin) and a row of substrate ties left out of the
+drawing (caught by the LU.b figure). Antenna rules, device reliability and the blocks other than the
+input stage as drawn layout are not covered.

@@ -213,8 +213,16 @@ the same netlists, unless the row names another run.
      - A feedback unit moved from one R2 arm to the other leaves the gain at 4.091, and a compensation
        unit left out moves the model and the transistors together.
      - high
-     - Not built yet: the planted faults come with the model.
-     - signoff/pending (faults)
+     - Three [[fault]] entries, each a patch in tests/faults/. feedback_unit_short leaves one 2R1 unit
+       out of the feedback generator: the pulse gain reads 4.313 at tt and row function_tt catches it.
+       The model bench follows the slip (closed_loop_gain 4.011 to 4.313, r1_kohm 24.6 to 22.3,
+       bandwidth_mhz 0.80 to 0.74 at tt), so model_agreement still holds at 1.6%. a_plate_missing
+       leaves one plate of A+ out: loop.gm_db reads 7.85 dB at fast_hot and row unity_gain_margin
+       catches it; the model bench refuses that loop (its pole fit misses by 11.3%). critical_row_ties
+       drops the substrate ties of one NMOS row of the drawn input stage: rules.lu_b_um reads 38.25 um
+       and row latchup_tie_distance catches it.
+     - faults check of both configurations; `signoff sim signoff/diecoa.toml model --corner tt` on the
+       patched copies
    * - P3
      - A start-up time to the outputs' common mode reads about zero for an amplifier that never starts.
      - medium
@@ -286,6 +294,7 @@ the same netlists, unless the row names another run.
      - The specification's 3.6 V exceeds the 3.3 V nominal supply of the sg13_hv devices, and devices
        between the rails see the full supply when off.
      - low
-     - No change to the design; the datasheet will state the 3.6 V limit of the specification against
-       the devices' nominal rating.
-     - signoff/pending (datasheet)
+     - No change to the design. The datasheet's operating conditions give the specification's 3.0 to
+       3.6 V beside the devices' 3.3 V nominal rating, and say that device lifetime at 3.6 V is not
+       covered.
+     - datasheet, operating conditions

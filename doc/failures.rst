@@ -314,10 +314,16 @@ Trim operating points that failed
    With the faster input stage and mirrors, 6 of 10 trim samples at slow_cold stopped with a transient
    operating point that failed on 'timestep too small', at various codes and temperatures. Each reading
    is now a power-up from the power-down operating point, as the tester sees it, averaged over its
-   last microsecond and refused if it still moves by more than 2 nA. The power-up was first 12 us long.
-   At 7 us, with a largest time step of 100 ns in place of 20 ns, every reading of a nominal part at
-   slow_cold moved by at most 0.2 nA and the run took 2.5 in place of 3.9 minutes
-   (`signoff sim signoff/diecoa.toml trim --corner slow_cold --samples 0`, before and after).
+   last microsecond and refused if it still moves by more than 2 nA.
+
+Shorter trim power-ups
+   A 7 us power-up with a largest time step of 100 ns in place of 12 us and 20 ns read every code of a
+   nominal part at slow_cold within 0.2 nA and took 2.5 in place of 3.9 minutes, but in the fresh-clone
+   CI run of commit 97916f6 four of 30 samples still moved 2.1 to 2.2 nA over the last microseconds of
+   the shorter power-up (at 85 C or at code 32), and one power-up stopped on a small time step at
+   -20 C. The power-up is 12 us again, with the 100 ns step, and a power-up that stops is run once more
+   with 20 ns. All 30 samples then finished, the one at -20 C on its second try, in 99 core-minutes
+   against about 145 before (`signoff sim signoff/diecoa.toml trim`).
 
 Model
 -----

@@ -57,3 +57,38 @@ def test_procedure_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit, match="not set"):
         trim.main()
+
+
+class StoppingSpice:
+    """Stands in for ngspice: the first `stops` power-ups stop on a small time step."""
+
+    def __init__(self, stops, level=100e-9):
+        self.stops = stops
+        self.level = level
+        self.log = []
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("tran"):
+            self.log.append("doAnalyses: TRAN:  Timestep too small\n" if self.stops else "done\n")
+            self.stops -= 1
+
+    def vector(self, name):
+        steps = 1201
+        if name == "time":
+            return [index * trim.POWER_UP_END / (steps - 1) for index in range(steps)]
+        return [self.level if name == "vmp#branch" else 0.0] * steps
+
+
+def test_a_stopped_power_up_is_run_again_with_the_finer_step():
+    spice = StoppingSpice(stops=1)
+    assert trim._measure(spice, 32, 27.0) == pytest.approx(100e-9)
+    steps = [text.split()[-1] for text in spice.commands if text.startswith("tran")]
+    assert steps == list(trim.POWER_UP_MAX_STEPS)
+    assert spice.commands.index("option temp=27.0") > spice.commands.index("reset")
+
+
+def test_a_power_up_that_stops_at_every_step_fails():
+    with pytest.raises(trim.SpiceError):
+        trim._measure(StoppingSpice(stops=2), 32, 85.0)
