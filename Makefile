@@ -10,6 +10,7 @@ AMBIENT = 0.1u,0.3u,0.5u,1u,1.5u,2u
 AMBIENT_RUN = build/ambient
 
 MODEL_RUN ?= build/signoff/diecoa/spec/model/tt
+STAGE_RUN ?= build/signoff/input_stage
 
 .PHONY: all deps gmid cells layout model layout-plot sizes test pulse signoff crossings figures ambient records characteristics clean
 
@@ -62,16 +63,16 @@ figures:
 	$(PYTHON) -m diecoa.figures $(RUN) doc --run-name "$(RUN_NAME)" --netlist "$(NETLIST)" \
 		$(if $(NOISE_RUN),--noise-run '$(NOISE_RUN)' --noise-name "$(NOISE_NAME)")
 
-# one simulation at a time, about two minutes each
+# the six runs side by side, about three minutes
 ambient: all
-	signoff sim signoff/diecoa.toml pulse --corner tt -j 1 --at ambient=$(AMBIENT) --out $(AMBIENT_RUN)
+	signoff sim signoff/diecoa.toml pulse --corner tt -j 6 --at ambient=$(AMBIENT) --out $(AMBIENT_RUN)
 	$(PYTHON) -m diecoa.ambient $(AMBIENT_RUN)/spec doc/settling_ambient.csv --run-name "$(RUN_NAME)"
 
 crossings: all
 	$(PYTHON) -m diecoa.crossings
 
 characteristics:
-	$(PYTHON) -m diecoa.datasheet --run build/signoff/diecoa --input-stage build/signoff/input_stage --run-name "$(RUN_NAME)"
+	$(PYTHON) -m diecoa.datasheet --run $(dir $(RUN)) --input-stage $(STAGE_RUN) --run-name "$(RUN_NAME)"
 
 records: all
 	$(PYTHON) -m diecoa.records $(MODEL_RUN)

@@ -53,6 +53,8 @@ def main(argv=None):
     parser.add_argument("csv")
     parser.add_argument("--run-name", required=True)
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    if "," in args.run_name or "\n" in args.run_name:
+        sys.exit("ambient: the run name goes into one CSV field, so it may hold no comma or line break")
     try:
         rows = collect(args.run)
     except MeasureError as error:

@@ -63,7 +63,7 @@ TABLE = (
     ("Duty-cycled use", "Bias lines within 1%", "after EN", "diecoa", "pulse", "bias_wake_us", "us", "at most 0.3",
      WHOLE),
     ("Duty-cycled use", "Energy from EN to settled", "", "diecoa", "pulse", "energy_nj", "nJ", "", WHOLE),
-    ("Duty-cycled use", "Wake-up time constant", "supply current", "diecoa", "model", "wake_tau_ns", "ns", "",
+    ("Duty-cycled use", "Wake-up time constant", "line NB1 after EN", "diecoa", "model", "wake_tau_ns", "ns", "",
      WHOLE),
     ("Duty-cycled use", "Start-up, EN tied to VDD", "10 us supply ramp", "diecoa", "startup", "out_us", "us",
      "at most 30", WHOLE),
@@ -82,7 +82,7 @@ TABLE = (
     ("Layout", "Input stage area", "", "input_stage", None, "input_stage.area_um2", "um2", "", LAYOUT),
     ("Layout", "Largest distance to a substrate tie", "LU.b", "input_stage", "rules", "lu_b_um", "um",
      "at most 20", LAYOUT),
-    ("Layout", "Spaces under the wide-metal rules", "", "input_stage", "rules", "wide_space_violations", "", "0",
+    ("Layout", "Spaces below the wide-metal rules", "", "input_stage", "rules", "wide_space_violations", "", "0",
      LAYOUT),
 )
 

@@ -1,13 +1,13 @@
 diecoa datasheet
 ================
 
-.. |run| replace:: the fresh-clone `.ci/run` of commit ce67346
+.. |run| replace:: the fresh-clone `.ci/run` of commit 416b2e8
 
 diecoa is a fully differential current-mode operational amplifier for the photodiode receiver of a
 pulse oximeter. It takes the photodiode's current across two regulated inputs and delivers four times
 that current, differentially, into the ADC's input resistors. It is a hard macro on the sg13_hv
 devices of IHP SG13G2. The amplifier is powered only while EN is high, so that between LED pulses it
-draws a few nanoamperes, and it settles within about 0.7 us of EN. Its input offset current is
+draws a few nanoamperes, and it settles within about 0.6 us of EN. Its input offset current is
 trimmed once, at 27 C, by a 6-bit current DAC whose bits are pins.
 
 Application
@@ -205,7 +205,7 @@ VCM and IREF is released, so the macro draws only leakage. No bias line holds ch
 power-down, so the first pulse after a long power-down settles as fast as a repeated one. When EN
 rises, a wake-up timer of about 0.2 us drives every bias line to its level with copies of its
 receiving device, and the loops then settle the output. The energy from EN to a settled output is
-about 0.35 nJ.
+about 0.32 nJ at tt.
 
 EN must be low while VDD ramps. With EN tied to VDD there is no precharge of A+ and A-, which then
 reach VCM only from small sources, and the output is valid only 14.5 to 17.6 us after the start of a
@@ -255,9 +255,29 @@ and in the same run, then runs the model and the transistors in one closed-loop 
 table above gives both -3 dB bandwidths and their difference. The model's wake-up is a first-order lag,
 so its pulse settles later than the transistors' and it does not stand in for the settling figures.
 
-Records too long for sign-off run through the model (`make records`):
+Records too long for sign-off run through the model. `make records
+MODEL_RUN=build/signoff/diecoa/spec/model/tt`, with the parameters of the tt model bench of |run|,
+gave:
 
-|records|
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Record
+     - Model
+   * - Modulation depth recovered from 100 LED pulses over 1 s with a 1% cardiac modulation at 1.2 Hz
+       (LED-on minus dark sample of each pulse)
+     - 0.999998%
+   * - Worst pulse against the DC gain times its input at the sample
+     - 0.00063%
+   * - Deviation from a straight line up to 20 uA of output
+     - 0.00071% of 20 uA
+   * - Output within 1% of the line
+     - up to 36.9 uA
+
+The model is linear below its smooth output limit and has no noise, so these records show that the
+duty-cycled sampling recovers the modulation and where the model's limit lies. The transistors' own
+linear range is the overload bench's figure in the table above. No record failed.
 
 Layout
 ------

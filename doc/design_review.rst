@@ -221,8 +221,8 @@ the same netlists, unless the row names another run.
        catches it; the model bench refuses that loop (its pole fit misses by 11.3%). critical_row_ties
        drops the substrate ties of one NMOS row of the drawn input stage: rules.lu_b_um reads 38.25 um
        and row latchup_tie_distance catches it.
-     - faults check of both configurations; `signoff sim signoff/diecoa.toml model --corner tt` on the
-       patched copies
+     - faults check of both configurations in the fresh-clone `.ci/run` of commit 416b2e8; `signoff sim
+       signoff/diecoa.toml model --corner tt` on patched copies of commit 1056d94
    * - P3
      - A start-up time to the outputs' common mode reads about zero for an amplifier that never starts.
      - medium

@@ -349,6 +349,14 @@ Node-A hold released with the bias state
    precharge switches do, and only the output stage's transconductance follows the bias state (1.04 us
    at tt, against 0.66 us on the transistors).
 
+Planted fault for the model
+   A compensation plate left out of A+ alone, and one plate left out of each A node, both break the
+   unity-gain gain margin, but the model bench stopped on both because two poles no longer follow the
+   loop gain (the fit missed by 11.3% and 9.0% at tt), so neither moved a figure of the model. The
+   2R1 unit left out by the feedback generator moves the model's closed-loop gain, r1 and bandwidth
+   with the circuit (4.31, 22.3 kohm and 0.74 MHz at tt) and is caught by the pulse gain, so it is the
+   fault that moves the model. The plate left out of A+ stays as the second circuit fault.
+
 Pulse train record times
    wrdata's default ten digits printed neighbouring time points near one second alike, and the
    measurement refused the record. The record deck prints 15 digits.

@@ -82,9 +82,11 @@ regulated inputs are about 10 ohm each at DC, where the regulation amplifier's h
 gain, and rise to about 170 ohm above 0.3 MHz at tt. rin is read at the gain-4 loop's unity crossing,
 which puts the input pole with the photodiode near 24 MHz. With that pole held, the gain and two real
 poles are fitted to the complex loop gain up to three times its unity crossing, where the fit stays
-within 3% (1.9%, 1.6% and 2.9% at tt, slow_cold and fast_hot). The upper fitted pole stands for the
-mirrors together with the feedback terminals and the other poles of the loop, so fmirror reads lower
-than the mirrors alone.
+within 3% (1.9%, 1.6% and 2.9% at tt, slow_cold and fast_hot in the CI run of commit 416b2e8). The upper
+fitted pole stands for the mirrors together with the feedback terminals and the other poles of the
+loop, so fmirror reads lower than the mirrors alone. The fit refuses a loop that two poles cannot
+follow: with one plate left out of A+ alone (the planted fault a_plate_missing) it misses by 11.3% at
+tt, and the bench stops.
 
 Agreement
 ---------
@@ -107,7 +109,8 @@ Records
 runs a one-second train of 100 LED pulses, each with EN high for 12 us from power-down, and samples each
 pulse's output with the LED on and dark, and it sweeps the differential input at DC for the linearity.
 
-With the parameters of `signoff sim signoff/diecoa.toml model --corner tt`, the records read:
+With the parameters of the tt model bench of the fresh-clone `.ci/run` of commit 416b2e8, the records
+read:
 
 .. list-table::
    :header-rows: 1
@@ -116,14 +119,15 @@ With the parameters of `signoff sim signoff/diecoa.toml model --corner tt`, the 
    * - Figure
      - tt
    * - modulation depth recovered from a 1% modulation (modulation_out_pct)
-     - 0.999996%
+     - 0.999998%
    * - worst pulse against the DC gain times its input (settling_error_pct)
-     - 0.00065%
+     - 0.00063%
    * - deviation from a straight line up to 20 uA (deviation_20ua_pct)
      - 0.00071% of 20 uA
    * - output within 1% of the line (linear_range_ua)
-     - 36.8 uA
+     - 36.9 uA
 
 The model's wake-up is a first-order lag of the bias state, and its pulse from power-down settles to
-within 0.2 uA 1.03 us after EN at tt, where the pulse bench reads 0.66 us on the transistors. The model
+within 0.2 uA 1.03 us after EN at tt (a scratch run of the model's pulse), where the pulse bench reads
+0.61 us on the transistors in that CI run. The model
 therefore does not stand in for the settling rows, and its samples are taken 7.5 us after EN.

@@ -200,3 +200,9 @@ def test_ambient_collect_missing_figure(tmp_path):
     log.write_text("gain = 4.01\nsettle_us = 0.7\n")
     with pytest.raises(MeasureError, match="settle_first_us"):
         ambient.collect(tmp_path)
+
+
+def test_ambient_run_name_with_a_comma_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        ambient.main([str(tmp_path), str(tmp_path / "out.csv"), "--run-name", "abc, -j 6"])
+    assert not (tmp_path / "out.csv").exists()

@@ -23,44 +23,64 @@ while EN is high, and its input offset current is trimmed by a 6-bit current DAC
 ## Results
 
 The figures below are from `signoff run signoff/diecoa.toml` and `signoff run signoff/input_stage.toml`,
-run by `.ci/run` on a fresh clone of commit ce67346 (25 minutes, SIGNOFF OPEN and SIGNOFF PASS). Every
-bench of the whole circuit simulates the input stage from its extracted layout and the other blocks as
+run by `.ci/run` on a fresh clone of commit 416b2e8 (22 minutes, SIGNOFF PASS for both). Every bench of
+the whole circuit simulates the input stage from its extracted layout and the other blocks as
 schematics with estimated wire loads; the input stage's own row is extracted alone. Mismatch rows take
 10 fixed seeds and give the worst sample. Each pulse figure is the worse of a pulse from the power-down
-operating point and a pulse after 8 us of power-down.
+operating point and a pulse after 8 us of power-down. The supply current is held at tt only; the other
+corners are printed for reference.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | closed-loop gain in the pulse (pulse.gain) | 3.92 to 4.08 | 4.010 | 4.027 | 3.980 |
-| gain error over mismatch (gain.error_pct) | at most 2% | 0.30% | 0.71% | 0.55% |
+| gain error over mismatch (gain.error_pct) | at most 2% | 0.35% | 0.78% | 0.58% |
 | open-loop gain, unity-gain loop (loop.gain_db) | at least 55 dB | 97.7 dB | 97.7 dB | 96.7 dB |
 | phase margin, unity-gain loop (loop.pm_deg) | at least 50 deg | 70.6 deg | 72.6 deg | 67.9 deg |
-| gain margin, unity-gain loop (loop.gm_db) | at least 10 dB | 12.7 dB | 13.9 dB | 11.4 dB |
+| gain margin, unity-gain loop (loop.gm_db) | at least 10 dB | 12.7 dB | 13.9 dB | 11.3 dB |
 | phase margin, gain-4 loop (loop.pm4_deg) | at least 50 deg | 81.1 deg | 81.5 deg | 80.7 deg |
 | common-mode loops, worst margin (cmloop.pm_deg) | at least 45 deg | 57.9 deg | 58.5 deg | 57.0 deg |
 | input regulation, worst margin, extracted (inloop.pm_deg) | at least 45 deg | 58.9 deg | 60.1 deg | 57.5 deg |
-| settling after EN to 1% (pulse.settle_us) | at most 2 us | 0.66 us | 0.65 us | 0.62 us |
-| settling at trim code 63 (pulse_full.settle_us) | at most 2 us | 1.25 us | 1.33 us | 1.15 us |
-| slowest bias line to 1% (pulse.bias_wake_us) | at most 0.3 us | 0.22 us | 0.24 us | 0.21 us |
-| supply current (pulse.idd_ua) | at most 250 uA at tt | 159.6 uA | | |
+| settling after EN to 1% (pulse.settle_us) | at most 2 us | 0.61 us | 0.60 us | 0.59 us |
+| settling at trim code 63 (pulse_full.settle_us) | at most 2 us | 1.22 us | 1.30 us | 1.13 us |
+| slowest bias line to 1% (pulse.bias_wake_us) | at most 0.3 us | 0.19 us | 0.19 us | 0.19 us |
+| start-up with EN tied to VDD (startup.out_us) | at most 30 us | 14.5 us | 17.6 us | 15.0 us |
+| overload recovery (overload.recovery_us) | at most 4 us | 2.78 us | 3.22 us | 2.36 us |
+| linear output range (overload.linear_range_ua) | at least 30 uA | 36.6 uA | 35.9 uA | 37.1 uA |
+| supply current (pulse.idd_ua) | at most 250 uA at tt | 159.6 uA | 157.7 uA | 161.4 uA |
 | power-down current (powerdown.idd_na) | at most 100 nA at fast_hot | | | 4.6 nA |
-| offset after trim (trim.offset_after_na) | at most 60 nA | 29.8 nA | 31.7 nA | 31.2 nA |
-| offset after trim, 1 uA added (trim.far_offset_after_na) | at most 60 nA | 20.9 nA | 33.5 nA | 35.2 nA |
-| offset before trim (trim.offset_before_na) | reported | -191 to 173 nA | | |
+| offset after trim (trim.offset_after_na) | at most 60 nA | 25.5 nA | 19.5 nA | 29.6 nA |
+| offset after trim, 1 uA added (trim.far_offset_after_na) | at most 60 nA | 22.6 nA | 21.0 nA | 31.3 nA |
 | input noise, 100 Hz to 100 kHz, .noise estimate (noise.in_rms_na) | at most 5 nA (stretch) | 1.05 nA | 0.96 nA | 1.16 nA |
-| CMRR (cmrr.cmrr_db) | at least 40 dB (stretch) | 53.1 dB | | |
-| model against transistors (model.bandwidth_error_pct) | at most 15% | not built | | |
+| CMRR over mismatch at tt (cmrr.cmrr_db) | at least 40 dB (stretch) | 55.0 dB | | |
+| model against transistors (model.bandwidth_error_pct) | at most 15% | 1.6% | 1.2% | 2.1% |
+| closed-loop bandwidth, transistors (model.transistor_bandwidth_mhz) |  | 0.818 MHz | 0.783 MHz | 0.846 MHz |
+| closed-loop bandwidth, model (model.bandwidth_mhz) |  | 0.805 MHz | 0.774 MHz | 0.828 MHz |
+offset before trim tt: -195 to 133; all: -213 to 134
+| offset before trim over 10 seeds (trim.offset_before_na) | reported | -195 to 133 nA | | |
 
-The start-up, overload and linear-range rows were added after that run; at the five crossings of
-doc/crossings.rst the output starts within 12.9 to 16.1 us of a supply ramp with EN tied to VDD, recovers
-within 2.3 to 3.3 us after an overload of four nominal steps, and keeps its gain within 1% up to 34.9 to
-37.0 uA. At those crossings every row holds except the bias wake-up at slow and hot, which stands in
-signoff/pending with the parts that are not built yet.
+The datasheet (doc/datasheet.rst) gives every characteristic with its least, typical and greatest value
+and its view, from the same run, and the curves. At the five crossings of doc/crossings.rst (run on the
+netlists of commit 1056d94, which are those of 416b2e8 except the AC benches' shorter operating-point
+transient) every row holds: the bias lines land within 0.281 us, the output settles within 1.13 us,
+starts within 16.1 us of a supply ramp with EN tied to VDD, recovers within 3.3 us after an overload of
+four nominal steps, and keeps its gain within 1% up to at least 34.9 uA.
 
-The model bench was added after that run as well. With `signoff sim signoff/diecoa.toml model` at the
-three corners, the Verilog-A model's closed-loop bandwidth is within 1.6%, 1.2% and 2.1% of the
-transistors' (tt, slow_cold, fast_hot), against the 15% of row model_agreement. doc/model.rst describes
-the model and where each of its parameters comes from.
+The Verilog-A model (model/diecoa.va, described in doc/model.rst) takes every parameter from short
+block simulations of the same run, and its closed-loop gain-4 bandwidth lies within 1.2 to 2.1% of the
+transistors'. `make records` runs what is too long for CI through it, with the parameters of that run's
+tt model bench: a one-second train of 100 LED pulses with a 1% cardiac modulation gives back a
+modulation depth of 1.0000% (0.0002% low), and a DC sweep keeps the output within 1% of a straight
+line up to 36.9 uA. The model is linear and noiseless below its output limit, so these records check the
+duty-cycled sampling and the model's limit, not the transistors' own linearity, which the overload
+bench measures (35.9 to 37.1 uA).
+
+Three planted faults, each a patch in tests/faults/ applied to a copy by `signoff run`, are caught in
+that run: a 2R1 unit left out by the feedback generator (pulse gain 4.31, row function_tt), one
+compensation plate left out of A+ (gain margin 7.8 dB at fast_hot, row unity_gain_margin), and the
+substrate ties of one NMOS row left out of the drawing (LU.b 38.3 um, row latchup_tie_distance). The
+first moves the model bench's figures with the circuit (closed-loop gain 4.31, r1 22.3 kohm, model
+bandwidth 0.74 MHz, from `signoff sim signoff/diecoa.toml model --corner tt` on a patched copy of
+commit 1056d94), which is why row model_agreement cannot catch it.
 
 ## Layout
 
@@ -76,9 +96,9 @@ Two rules of the kit are also measured by the project's own script, layout/rules
 GDS with KLayout's Python module. It prints the largest distance from any part of N+ diffusion outside
 NWell to a substrate tie (LU.b, at most 20 um) and the count of spaces below the wide-line rules of
 Metal1 to Metal5 and TopMetal2, which are the figures of the rules bench in signoff/input_stage.toml. On
-the drawn input stage, `signoff run signoff/input_stage.toml` on commit 239bfc9
-read 13.12 um for LU.b, on the NMOS row nearest the PMOS row, and no wide-line space below its rule,
-with no pair within twice a rule's space. The project contains no logic, because the trim bits and EN
+the drawn input stage, the CI run of commit 416b2e8 read 13.12 um for LU.b, on the NMOS row nearest the
+PMOS row, and no wide-line space below its rule; an earlier run on commit 239bfc9 found no pair of lines
+within twice a rule's space. The project contains no logic, because the trim bits and EN
 are pins, so it has no logic fault and no OpenROAD flow.
 
 ## Pins
@@ -97,14 +117,16 @@ are pins, so it has no logic fault and no OpenROAD flow.
 
 Two commands set up a fresh machine and run the work. The first runs the main job, the pulse bench at the
 typical corner, which prints the closed-loop gain, the settling time after EN and the supply current, and
-writes doc/pulse_tt.png (the committed plot is from `signoff sim signoff/diecoa.toml pulse --corner tt` on commit 627964b). The second runs the tests that CI runs.
+writes doc/pulse_tt.png (the committed plot is drawn by `python3 -m diecoa.plot` from the tt pulse run of
+the CI run of commit 416b2e8). The second runs the tests that CI runs.
 
     make pulse
     make test
 
 Both install the Python packages of requirements.txt first and draw the input stage
-(build/gds/input_stage.gds). They need ngspice, KLayout's Python module, the IHP SG13G2 kit under
-$PDK_ROOT and the sign-off tool `signoff`, all of which the machine image provides.
+(build/gds/input_stage.gds) and compile the Verilog-A model (build/model/diecoa.osdi). They need ngspice,
+OpenVAF, KLayout's Python module, the IHP SG13G2 kit under $PDK_ROOT and the sign-off tool `signoff`, all
+of which the machine image provides.
 
 Runs too long for CI are make targets whose results are committed. `make crossings` runs every bench but
 gain and trim at the crossings of the supply, temperature and passive ranges and writes
@@ -112,16 +134,18 @@ doc/crossings.rst. `make layout-plot` draws doc/input_stage_layout.png from the 
 runs the pulse-train and linearity records through the Verilog-A model, with the parameters of the tt
 model bench run of `make signoff`, and writes build/records/records.txt.
 `make ambient` runs the pulse bench at the typical corner for six ambient photocurrents from 0.1 to 2 uA,
-one simulation at a time, and writes doc/settling_ambient.csv. `make figures` draws the datasheet's curves
+six runs side by side, and writes doc/settling_ambient.csv. `make figures` draws the datasheet's curves
 into doc/ from a sign-off run folder, by default build/signoff/diecoa/spec (`RUN=...` names another, and
-`RUN_NAME=...` the run printed on each figure).
+`RUN_NAME=...` the run printed on each figure), and `make characteristics` writes the datasheet's table
+of characteristics (doc/characteristics.rst) from the same folder and the input stage's run
+(`STAGE_RUN=...`).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the machine, to judge the design. CI builds
 everything from source, runs the tests, then runs `signoff run` on each configuration in signoff/:
-diecoa.toml holds the whole circuit's rows, with the input stage simulated from its extracted layout, and
-input_stage.toml holds the drawn input stage's DRC, LVS, extraction, its own regulation row, the two rule
+diecoa.toml holds the whole circuit's rows, with the input stage simulated from its extracted layout, the
+model bench and two planted circuit faults, and input_stage.toml holds the drawn input stage's DRC, LVS, extraction, its own regulation row, the two rule
 rows and a planted layout fault (tests/faults/) that the LU.b row must catch. The last
 line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending with its reason, which CI prints.
