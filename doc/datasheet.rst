@@ -218,8 +218,8 @@ The trim DAC adds 40 nA of input current a code, from -1.26 uA at code 0 to +1.2
 code 31.5 at zero. The production procedure runs once at 27 C with the inputs open and the outputs
 into their loads:
 
-1. Power the part up from power-down at each trial code and read the differential output current
-   averaged over the last microsecond of a 7 us enable.
+1. Power the part up from power-down at each trial code, raise EN, and read the differential output
+   current averaged over the last of the 11 us that follow.
 2. Find the code by successive approximation from the MSB, keeping each bit while the output stays at
    or below zero, then keep the nearer of that code and the next one up.
 3. Write the code to TRIM5 to TRIM0 and hold it there.
@@ -286,8 +286,9 @@ The input stage is drawn by layout/input_stage.py as a hard block of 77,911 um2 
 devices in common centroid. It passes the kit's DRC and matches its schematic in LVS, and every bench
 of the whole circuit simulates it from its extracted netlist. The project's own rule script
 (layout/rules.py) measures the largest distance from N+ diffusion outside an NWell to a substrate tie
-(LU.b) and the spaces beside wide metal on the built GDS. The table above gives its figures, and the
-same run found no pair of lines within twice a wide-metal rule's space.
+(LU.b) and the spaces beside wide metal on the built GDS. The table above gives its figures. The
+same run printed no smallest space beside a wide line, because no pair of lines lies within twice a
+wide-metal rule's space.
 
 .. figure:: input_stage_layout.png
 
