@@ -105,25 +105,21 @@ def test_lu_b_without_tie(tmp_path):
 
 # wide-line spacing
 
-@pytest.mark.parametrize("space, count", [(0.25, 0), (0.2, 1)])
-def test_metal1_wide(tmp_path, space, count):
-    shapes = lines_apart("Metal1.drawing", (0, 0, 5, 1), 0.16, space, 5)
-    code, figures = run(draw(tmp_path, shapes))
-    assert code == 0
-    assert figures["m1_wide_space_violations"] == count
-    assert figures["wide_space_violations"] == count
-    assert figures["m1_wide_space_um"] == pytest.approx(space, abs=1e-3)
+# layer, figure prefix, wide line, neighbour width, run, passing and failing space
+WIDE_CASES = [("Metal1.drawing", "m1", (0, 0, 5, 1), 0.16, 5, 0.25, 0.2)]
+WIDE_CASES += [(f"Metal{level}.drawing", f"m{level}", (0, 0, 2, 1), 0.2, 2, 0.25, 0.2) for level in (2, 3, 4, 5)]
+WIDE_CASES += [("TopMetal2.drawing", "tm2", (0, 0, 60, 6), 2, 60, 6, 4)]
 
 
-@pytest.mark.parametrize("level", [2, 3, 4, 5])
-@pytest.mark.parametrize("space, count", [(0.25, 0), (0.2, 1)])
-def test_metal_wide(tmp_path, level, space, count):
-    shapes = lines_apart(f"Metal{level}.drawing", (0, 0, 2, 1), 0.2, space, 2)
-    code, figures = run(draw(tmp_path, shapes))
+@pytest.mark.parametrize("layer, prefix, line, width, length, clear, close", WIDE_CASES)
+@pytest.mark.parametrize("failing", [False, True])
+def test_wide_line_space(tmp_path, layer, prefix, line, width, length, clear, close, failing):
+    space = close if failing else clear
+    code, figures = run(draw(tmp_path, lines_apart(layer, line, width, space, length)))
     assert code == 0
-    assert figures[f"m{level}_wide_space_violations"] == count
-    assert figures["wide_space_violations"] == count
-    assert figures[f"m{level}_wide_space_um"] == pytest.approx(space, abs=1e-3)
+    assert figures[f"{prefix}_wide_space_violations"] == int(failing)
+    assert figures["wide_space_violations"] == int(failing)
+    assert figures[f"{prefix}_wide_space_um"] == pytest.approx(space, abs=1e-3)
 
 
 @pytest.mark.parametrize("level", [2, 3, 4, 5])
@@ -136,16 +132,6 @@ def test_metal_wide10(tmp_path, level, space, count):
     assert figures[f"m{level}_wide_space_violations"] == 0
     assert figures["wide_space_violations"] == count
     assert figures[f"m{level}_wide10_space_um"] == pytest.approx(space, abs=1e-3)
-
-
-@pytest.mark.parametrize("space, count", [(6, 0), (4, 1)])
-def test_topmetal2_wide(tmp_path, space, count):
-    shapes = lines_apart("TopMetal2.drawing", (0, 0, 60, 6), 2, space, 60)
-    code, figures = run(draw(tmp_path, shapes))
-    assert code == 0
-    assert figures["tm2_wide_space_violations"] == count
-    assert figures["wide_space_violations"] == count
-    assert figures["tm2_wide_space_um"] == pytest.approx(space, abs=1e-3)
 
 
 def test_both_lines_wide_count_once(tmp_path):
