@@ -352,7 +352,8 @@ Node-A hold released with the bias state
 Planted fault for the model
    A compensation plate left out of A+ alone, and one plate left out of each A node, both break the
    unity-gain gain margin, but the model bench stopped on both because two poles no longer follow the
-   loop gain (the fit missed by 11.3% and 9.0% at tt), so neither moved a figure of the model. The
+   loop gain (the fit missed by 11.3% and 9.0% at tt, model bench on patched copies of commit 1056d94),
+   so neither moved a figure of the model. The
    2R1 unit left out by the feedback generator moves the model's closed-loop gain, r1 and bandwidth
    with the circuit (4.31, 22.3 kohm and 0.74 MHz at tt) and is caught by the pulse gain, so it is the
    fault that moves the model. The plate left out of A+ stays as the second circuit fault.
@@ -360,3 +361,25 @@ Planted fault for the model
 Pulse train record times
    wrdata's default ten digits printed neighbouring time points near one second alike, and the
    measurement refused the record. The record deck prints 15 digits.
+
+Rule measurements
+-----------------
+
+Rule bench without its cell
+   The first run of the rules bench stopped with 'bench rules needs cell', which `signoff validate`
+   had not flagged. The bench names input_stage as its cell.
+
+Rule figures not tied to the circuit
+   signoff gave the rules bench no value because the command never read $SIGNOFF_NETLIST, so its
+   figures could have belonged to another layout. The script now reads the extracted netlist and
+   stops unless it holds a subcircuit named after the GDS top cell with every port labelled there.
+
+Wide lines facing each other
+   With KLayout's default shielding the drawn copy of a wide line hid it, and two wide Metal2 lines
+   0.2 um apart gave no violation. The separation check runs unshielded. The kit's own Mn.e statement,
+   run on the same test layout, flagged only the narrow line beside the wide one, so the kit's M1.e
+   to M5.e miss wide-to-wide spaces between 0.21 and 0.24 um that the plain space rules do not catch.
+
+Run name in the ambient table
+   A run name with a comma split the run column of doc/settling_ambient.csv into two fields. The
+   generator now refuses such a name.
