@@ -112,8 +112,8 @@ XMJN NREF WAKE4 NREF VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 ; dummy for xmj6 and x
 * landing drivers
 * a degenerated receiving diode is slow (50 to 75 ns at slow_cold), and a boost into it alone
 * overshoots to its level at the boosted current. While the window is open each of these lines also
-* drives copies of its receiving diode with the copies' own current, so it charges four to five times
-* faster and settles at its own level. The copies follow the receiving diodes of input_stage (XMB,
+* drives copies of its receiving diode with the copies' own current, so it charges with five to seven
+* times its own current and settles at its own level. The copies follow the receiving diodes of input_stage (XMB,
 * XRB, XMBT, XRBT) and output_stage (XMND, XRND, XMPD, XRPD) and must change with them.
 XMG1 NB1_COPY BOOST1 VDD VDD sg13_hv_pmos w=7.44u l=1u ng=6 ; 12 uA, six times NB1, short for a light pgate
 XMJ1 BOOST1 WAKE2 PGATE VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 ; boost gate on pgate in the window
