@@ -46,6 +46,9 @@ Block diagram
  trim_dac -----+             cmfb: output and node-A common-mode loops
  (TRIM5..0)                  bias: IREF, EN -> every block; A+ and A- held at VCM while EN is low
 
+The block currents are those of the document "Architecture as built", from its runs on commit
+627964b; the whole macro draws 159.6 uA at tt in |run|.
+
 .. list-table:: Blocks
    :header-rows: 1
    :widths: 16 14 70
@@ -73,8 +76,9 @@ Block diagram
      - 12 uA
      - The output common-mode loop, through two 500 kohm rhigh resistors, and the node-A loop.
    * - trim_dac
-     - up to 2.5 uA
-     - 63 units of 40 nA on the line NBT, steered into INP or INN.
+     - 1.26 uA
+     - 63 units of 20 nA on the line NBT, each steered into INP or INN by the code, so that a code
+       moves the differential input current by 40 nA.
    * - bias
      - 9 uA
      - Reference mirror, power-down switches, the precharge of A+ and A- and the wake-up timer that

@@ -97,8 +97,8 @@ GDS with KLayout's Python module. It prints the largest distance from any part o
 NWell to a substrate tie (LU.b, at most 20 um) and the count of spaces below the wide-line rules of
 Metal1 to Metal5 and TopMetal2, which are the figures of the rules bench in signoff/input_stage.toml. On
 the drawn input stage, the CI run of commit 416b2e8 read 13.12 um for LU.b, on the NMOS row nearest the
-PMOS row, and no wide-line space below its rule; an earlier run on commit 239bfc9 found no pair of lines
-within twice a rule's space. The project contains no logic, because the trim bits and EN
+PMOS row, and no wide-line space below its rule, and it printed no smallest space because no pair of
+lines lies within twice a rule's space. The project contains no logic, because the trim bits and EN
 are pins, so it has no logic fault and no OpenROAD flow.
 
 ## Pins
