@@ -34,7 +34,7 @@ cells/feedback.sp: cells/feedback.py
 
 layout: build/gds/input_stage.gds
 
-build/gds/input_stage.gds: layout/input_stage.py cells/input_stage.sp build/deps.stamp
+build/gds/input_stage.gds: layout/input_stage.py layout/drawing.py cells/input_stage.sp build/deps.stamp
 	$(PYTHON) layout/input_stage.py --netlist cells/input_stage.sp --out $@
 
 model: build/model/diecoa.osdi

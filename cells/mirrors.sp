@@ -96,12 +96,4 @@ XCA4 AN VSS cap_cmim w=63.2u l=63.2u ; 6 pF
 XMQ1 AP AP AN VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; conducts once ap leads an by about 1 v
 XMQ2 AN AN AP VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; the other direction
 
-* wire loads
-XCW1 XP VSS cparasitic c=30f ; input route from the input stage
-XCW2 XN VSS cparasitic c=30f ; input route from the input stage
-XCW3 AP VSS cparasitic c=40f ; node a route to the output stage and cmfb
-XCW4 AN VSS cparasitic c=40f ; node a route to the output stage and cmfb
-XCW5 PB1 VSS cparasitic c=20f ; bias line
-XCW7 VPC VSS cparasitic c=20f ; cascode gate line
-XCW8 VNC VSS cparasitic c=20f ; cascode gate line
 .ends mirrors

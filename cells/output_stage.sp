@@ -37,12 +37,4 @@ XMXP1 PB2 EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; top sources off
 XMXP2 OCM EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; ocm sources off
 XMXN1 NB3 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; bottom sinks off
 
-* wire loads
-XCW1 OUTP VSS cparasitic c=30f ; output route to the pin
-XCW2 OUTN VSS cparasitic c=30f ; output route to the pin
-XCW3 FBP VSS cparasitic c=30f ; route to the feedback network
-XCW4 FBN VSS cparasitic c=30f ; route to the feedback network
-XCW5 PB2 VSS cparasitic c=20f ; bias line
-XCW6 NB3 VSS cparasitic c=20f ; bias line
-XCW7 OCM VSS cparasitic c=20f ; route from cmfb
 .ends output_stage

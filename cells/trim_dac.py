@@ -20,7 +20,6 @@ def netlist():
              "* temperature.",
              f"XMD NBT NBT VSS VSS sg13_hv_nmos {DIODE} ; 1 uA, fifty units",
              "XMDD NBT ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; power-down pull-down",
-             "XCWL NBT VSS cparasitic c=50f",
              "", "* bit complements"]
     for bit in range(BITS):
         lines.append(f"XMIP{bit} TRIMB{bit} TRIM{bit} VDD VDD sg13_hv_pmos {SWITCH} ; inverter")
@@ -32,7 +31,7 @@ def netlist():
             lines.append(f"XMU{name} UNIT{name} NBT VSS VSS sg13_hv_nmos {UNIT} ; 20 nA unit, 10.6 um2 for 4%")
             lines.append(f"XMSP{name} INP TRIMB{bit} UNIT{name} VSS sg13_hv_nmos {SWITCH} ; to inp while the bit is low")
             lines.append(f"XMSN{name} INN TRIM{bit} UNIT{name} VSS sg13_hv_nmos {SWITCH} ; to inn while the bit is high")
-    lines += ["", "* wire loads", "XCWP INP VSS cparasitic c=30f", "XCWN INN VSS cparasitic c=30f", ".ends trim_dac", ""]
+    lines += [".ends trim_dac", ""]
     return "\n".join(lines)
 
 
