@@ -54,7 +54,7 @@ test: all
 
 pulse: all
 	signoff sim signoff/diecoa.toml pulse --corner tt
-	$(PYTHON) -m diecoa.plot $(PULSE_RUN)/pulse.txt doc/pulse_tt.png
+	$(PYTHON) -m diecoa.plot $(PULSE_RUN)/pulse.txt build/pulse_tt.png
 
 signoff: all
 	signoff run signoff/diecoa.toml

@@ -16,9 +16,10 @@ Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive code={code}
 * photodiode: ambient current, 2.5 uA more during each step and through the long enable
 .param ambient=0.1u
 Cpd INP INN 20p
-Ipd INN INP PWL(0 {ambient} 1u {ambient} 1.005u {ambient+2.5u} 9u {ambient+2.5u} 9.005u {ambient}
+Ipd INN PD PWL(0 {ambient} 1u {ambient} 1.005u {ambient+2.5u} 9u {ambient+2.5u} 9.005u {ambient}
 + 21u {ambient} 21.005u {ambient+2.5u} 29u {ambient+2.5u} 29.005u {ambient}
 + 37u {ambient} 37.005u {ambient+2.5u})
+Vpd PD INP 0
 
 Xdut INP INN OUTP OUTN VCM IREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 diecoa
 
@@ -29,7 +30,7 @@ Xlp LP VCM 0 adc_load
 Xln LN VCM 0 adc_load
 
 .control
-save i(Vmp) i(Vmn) i(Vdd) i(Viref) v(EN) v(VDD)
+save i(Vmp) i(Vmn) i(Vpd) i(Vdd) i(Viref) v(EN) v(VDD)
 save v(xdut.xcoa.nb1) v(xdut.xcoa.nb3) v(xdut.xcoa.nb4) v(xdut.xcoa.nbt)
 save v(xdut.xcoa.pb1) v(xdut.xcoa.pb2)
 save v(xdut.xcoa.nb5) v(xdut.xcoa.pb3) v(xdut.xcoa.vpc) v(xdut.xcoa.xmir.vnc)
@@ -38,6 +39,7 @@ tran 2n 77u 0 10n
 set wr_singlescale
 set wr_vecnames
 let dout = i(Vmp) - i(Vmn)
+let din = 2 * i(Vpd)
 let idd = -i(Vdd) + i(Viref)
 let en = v(EN)
 let vdd = v(VDD)
@@ -56,7 +58,7 @@ let pline_pb2 = v(xdut.xcoa.pb2)
 let pline_pb3 = v(xdut.xcoa.pb3)
 let pline_vpc = v(xdut.xcoa.vpc)
 let pline_cmfb = v(xdut.xcoa.xcm.pbias)
-wrdata pulse.txt dout idd en vdd acm ocm nline_nb1 nline_nb3 nline_nb4 nline_nbt nline_nb5 nline_vnc
+wrdata pulse.txt dout din idd en vdd acm ocm nline_nb1 nline_nb3 nline_nb4 nline_nbt nline_nb5 nline_vnc
 + pline_pb1 pline_pb2 pline_pb3 pline_vpc pline_cmfb
 .endc
 .end

@@ -118,17 +118,17 @@ XMJN NREF WAKE4 NREF VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 ; dummy for xmj6 and x
 XMG1 NB1_COPY BOOST1 VDD VDD sg13_hv_pmos w=7.44u l=1u ng=6 ; 12 uA, six times NB1, short for a light pgate
 XMJ1 BOOST1 WAKE2 PGATE VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 ; boost gate on pgate in the window
 XMO1 BOOST1 WAKE5 VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 ; boost off after it, weak so pgate never sees a short
-XMC1A NB1_COPY NB1_COPY COPY1A VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy of the input stage diode
+XMC1A NB1_COPY NB1_COPY COPY1A VSS sg13_hv_nmos w=1.71u l=4u ng=2 ; copy of the input stage diode
 XRC1A COPY1A VSS VSS rppd w=0.5u l=288.46u ; 150 kohm, as the input stage
-XMC1B NB1_COPY NB1_COPY COPY1B VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy
+XMC1B NB1_COPY NB1_COPY COPY1B VSS sg13_hv_nmos w=1.71u l=4u ng=2 ; copy
 XRC1B COPY1B VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
-XMC1C NB1_COPY NB1_COPY COPY1C VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy
+XMC1C NB1_COPY NB1_COPY COPY1C VSS sg13_hv_nmos w=1.71u l=4u ng=2 ; copy
 XRC1C COPY1C VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
-XMC1D NB1_COPY NB1_COPY COPY1D VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy
+XMC1D NB1_COPY NB1_COPY COPY1D VSS sg13_hv_nmos w=1.71u l=4u ng=2 ; copy
 XRC1D COPY1D VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
-XMC1E NB1_COPY NB1_COPY COPY1E VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy
+XMC1E NB1_COPY NB1_COPY COPY1E VSS sg13_hv_nmos w=1.71u l=4u ng=2 ; copy
 XRC1E COPY1E VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
-XMC1F NB1_COPY NB1_COPY COPY1F VSS sg13_hv_nmos w=1.71u l=4u ng=1 ; copy
+XMC1F NB1_COPY NB1_COPY COPY1F VSS sg13_hv_nmos w=1.71u l=4u ng=2 ; copy
 XRC1F COPY1F VSS VSS rppd w=0.5u l=288.46u ; 150 kohm
 XMK1 NB1 WAKE1 NB1_COPY VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; line switch, small for little charge
 

@@ -63,7 +63,7 @@ def _pulse_record(folder):
     table = read_table(path)
     time = column(table, "time", path)
     out = column(table, "dout", path)
-    rises, _ = post._enable_edges(time, column(table, "en", path))
+    rises, _ = post._edges(time, column(table, "en", path))
     if len(rises) != 3:
         raise MeasureError(f"{path}: EN rises {len(rises)} times, the bench has 3")
     end = time[-1]

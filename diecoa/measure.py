@@ -102,7 +102,7 @@ def compression_point(levels, loss):
     raise MeasureError(f"the gain never falls {loss:.0%} below its small-signal value over the levels")
 
 
-def pulse_gain(time, out, step, high=(8.5e-6, 9e-6), low=(12.5e-6, 13e-6)):
+def pulse_gain(time, out, step, high, low):
     """Fall of the differential output at the step's end, over the input step."""
     if step == 0:
         raise MeasureError("the input step is zero")

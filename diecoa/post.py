@@ -4,14 +4,13 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import (compression_point, double_injection, loop_margins, mean_between, pulse_gain, ratio_db,
-                      settling_time, slope_error, value_at)
+from .measure import (NOMINAL_GAIN, compression_point, double_injection, loop_margins, mean_between,
+                      pulse_gain, ratio_db, settling_time, slope_error, value_at)
 from .waves import MeasureError, column, read_table
 
-STEP = 5e-6
 SETTLE_BAND = 0.2e-6
 GAIN_WINDOWS = ((4.5e-6, 5e-6), (9.5e-6, 10e-6))
-NOMINAL_GAIN = 4.0
+LEVEL_WINDOW = 0.5e-6
 PULSE_WINDOW = 8e-6
 REFERENCE_ENABLE = 30e-6
 REFERENCE_WINDOW = 1e-6
@@ -27,6 +26,7 @@ STAIR_LAST_END = 36e-6
 STAIR_WINDOW = 0.3e-6
 LINEAR_LOSS = 0.01
 NOMINAL_INPUT = 5.2e-6
+NOMINAL_TOLERANCE = 0.5e-6
 OVERLOAD_END = 47e-6
 RECOVERY_WINDOW = 8e-6
 RECOVERY_BAND = 0.01
@@ -37,11 +37,12 @@ def _table(folder, name):
     return read_table(path), path
 
 
-def _enable_edges(time, enable):
-    half = max(enable) / 2
+def _edges(time, signal):
+    """Rising and falling crossings of the midpoint between the signal's least and greatest value."""
+    half = (max(signal) + min(signal)) / 2
     rises, falls = [], []
     for index in range(len(time) - 1):
-        low, high = enable[index], enable[index + 1]
+        low, high = signal[index], signal[index + 1]
         if (low < half) == (high < half):
             continue
         share = (half - low) / (high - low)
@@ -50,13 +51,15 @@ def _enable_edges(time, enable):
     return rises, falls
 
 
-def _one_pulse(time, out, idd, start, final):
-    # windows as for a pulse whose EN and step rise at 1 us: the step ends at 9 us, EN at 13 us
-    shift = start - 1e-6
+def _one_pulse(time, out, din, idd, rise, step_end, enable_end, final):
+    """Gain, settling and supply of one pulse, in windows ending at the step's and EN's falling edges."""
+    high = (step_end - LEVEL_WINDOW, step_end)
+    low = (enable_end - LEVEL_WINDOW, enable_end)
+    step = mean_between(time, din, *high) - mean_between(time, din, *low)
     return {
-        "gain": pulse_gain(time, out, STEP, (8.5e-6 + shift, 9e-6 + shift), (12.5e-6 + shift, 13e-6 + shift)),
-        "settle_us": settling_time(time, out, start, 9e-6 + shift, SETTLE_BAND, final=final) * 1e6,
-        "idd_ua": mean_between(time, idd, 8e-6 + shift, 9e-6 + shift) * 1e6,
+        "gain": pulse_gain(time, out, step, high, low),
+        "settle_us": settling_time(time, out, rise, step_end, SETTLE_BAND, final=final) * 1e6,
+        "idd_ua": mean_between(time, idd, step_end - REFERENCE_WINDOW, step_end) * 1e6,
     }
 
 
@@ -80,16 +83,21 @@ def pulse(folder):
     out = column(table, "dout", path)
     idd = column(table, "idd", path)
     vdd = column(table, "vdd", path)
-    rises, falls = _enable_edges(time, column(table, "en", path))
+    din = column(table, "din", path)
+    rises, falls = _edges(time, column(table, "en", path))
     if len(rises) != 3 or len(falls) != 2:
         raise MeasureError(f"{path}: EN rises {len(rises)} and falls {len(falls)} times, the bench has 3 and 2")
+    _, step_ends = _edges(time, din)
+    step_ends = [next((edge for edge in step_ends if rise < edge < fall), None) for rise, fall in zip(rises, falls)]
+    if None in step_ends:
+        raise MeasureError(f"{path}: the photodiode step does not end inside each of the first two enables")
     end = time[-1]
     if end - rises[2] < REFERENCE_ENABLE:
         raise MeasureError(f"{path}: the long enable lasts {(end - rises[2]) * 1e6:.1f} us")
     final = mean_between(time, out, end - REFERENCE_WINDOW, end)
     drift = final - mean_between(time, out, end - 10e-6 - REFERENCE_WINDOW, end - 10e-6)
-    first = _one_pulse(time, out, idd, rises[0], final)
-    repeat = _one_pulse(time, out, idd, rises[1], final)
+    first = _one_pulse(time, out, din, idd, rises[0], step_ends[0], falls[0], final)
+    repeat = _one_pulse(time, out, din, idd, rises[1], step_ends[1], falls[1], final)
 
     lines = _lines(table, path, vdd)
     levels = {name: mean_between(time, values, end - REFERENCE_WINDOW, end) for name, values in lines.items()}
@@ -142,7 +150,7 @@ def overload(folder):
     levels = [(mean_between(time, din, end - STAIR_WINDOW, end), mean_between(time, out, end - STAIR_WINDOW, end))
               for end in ends]
     compression = compression_point(levels, LINEAR_LOSS)
-    nominal = [level for level in levels if abs(level[0] - NOMINAL_INPUT) < 0.1 * STEP]
+    nominal = [level for level in levels if abs(level[0] - NOMINAL_INPUT) < NOMINAL_TOLERANCE]
     if len(nominal) != 1:
         raise MeasureError(f"{path}: the staircase has no single level at {NOMINAL_INPUT * 1e6:.1f} uA")
     final = nominal[0][1]

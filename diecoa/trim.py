@@ -9,14 +9,13 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import mean_between
+from .measure import NOMINAL_GAIN, mean_between
 from .ngshared import Spice, SpiceError, command_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 6
 TRIM_TEMP = 27.0
 CHECK_TEMPS = (-20.0, 27.0, 85.0)
-NOMINAL_GAIN = 4.0
 # a part whose own offset sits far from mid-code: 1 uA of differential input added by the bench
 FAR_OFFSET = 1e-6
 # each reading powers the part up from its power-down state, as the tester does, and averages the

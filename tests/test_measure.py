@@ -56,13 +56,13 @@ def test_settling_rejects_a_bad_band():
 def test_pulse_gain_is_the_fall_over_the_step():
     time = [index * 1e-7 for index in range(141)]
     out = [20e-6 + 0.4e-6 if t < 9.05e-6 else 0.4e-6 for t in time]
-    assert pulse_gain(time, out, 5e-6) == pytest.approx(4.0)
+    assert pulse_gain(time, out, 5e-6, (8.5e-6, 9e-6), (12.5e-6, 13e-6)) == pytest.approx(4.0)
 
 
 def test_pulse_gain_keeps_its_sign():
     time = [index * 1e-7 for index in range(141)]
     out = [-20e-6 if t < 9.05e-6 else 0.0 for t in time]
-    assert pulse_gain(time, out, 5e-6) == pytest.approx(-4.0)
+    assert pulse_gain(time, out, 5e-6, (8.5e-6, 9e-6), (12.5e-6, 13e-6)) == pytest.approx(-4.0)
 
 
 def test_slope_error_and_sign():

@@ -14,7 +14,7 @@ def write_table(path, names, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
-PULSE_NAMES = ["time", "dout", "idd", "en", "vdd", "acm", "ocm", "nline_fast", "pline_slow"]
+PULSE_NAMES = ["time", "dout", "din", "idd", "en", "vdd", "acm", "ocm", "nline_fast", "pline_slow"]
 RISES = (1e-6, 21e-6, 37e-6)
 
 
@@ -47,9 +47,11 @@ def pulse_rows(gains=(4.0, 4.0), taus=(0.25e-6, 0.25e-6), ambient=0.8e-6, tail=N
         else:
             out = ambient + gain * 5e-6 * math.exp(-(elapsed - 8e-6) / tau)
         on = 1.0 if enabled else 0.0
+        lit = elapsed >= 0 and (start == RISES[2] or elapsed < 8e-6)
+        din = ambient / 4 + (5e-6 if lit else 0.0)
         nline = 0.8 * on * (1 - math.exp(-max(elapsed, 0) / lines[0]))
         pline = 3.3 - 0.8 * on * (1 - math.exp(-max(elapsed, 0) / lines[1]))
-        rows.append((t, out, 120e-6 * on, 3.3 * on, 3.3, -2e-3, 1e-3, nline, pline))
+        rows.append((t, out, din, 120e-6 * on, 3.3 * on, 3.3, -2e-3, 1e-3, nline, pline))
     return rows
 
 

@@ -1,5 +1,6 @@
 import fnmatch
 import re
+import sys
 from pathlib import Path
 
 import pytest
@@ -83,3 +84,55 @@ def test_width_scales_with_current():
     single = size.size_row(row, tables)[0]
     double = size.size_row(dict(row, id_ua="20"), tables)[0]
     assert double == pytest.approx(2 * single, abs=0.02)
+
+
+# landing-driver copies in the bias block and the receiving diodes they copy
+COPIES = {
+    "XMC1*": ("input_stage", "XMB"), "XRC1*": ("input_stage", "XRB"),
+    "XMC3*": ("output_stage", "XMND"), "XRC3*": ("output_stage", "XRND"),
+    "XMC5*": ("input_stage", "XMBT"), "XRC5*": ("input_stage", "XRBT"),
+    "XMC6*": ("output_stage", "XMPD"), "XRC6*": ("output_stage", "XRPD"),
+    "XMC8*": ("bias", "XMPDB"),
+}
+# the trim line's copy is short on purpose, so it lands fast, and copies no device
+NOT_COPIES = {"XMC7"}
+
+
+def instances(path):
+    found = {}
+    for raw in path.read_text().splitlines():
+        words = raw.split(";")[0].split()
+        if words and words[0][0] in "Xx":
+            params = {key: value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+            model = [word for word in words if "=" not in word][-1]
+            found[words[0]] = (model, params)
+    return found
+
+
+def test_every_landing_copy_equals_its_diode():
+    bias = instances(ROOT / "cells/bias.sp")
+    copies = [name for name in bias if re.fullmatch(r"X[MR]C\d+[A-Z]?", name) and name not in NOT_COPIES]
+    assert copies
+    for name in copies:
+        patterns = [pattern for pattern in COPIES if fnmatch.fnmatch(name, pattern)]
+        assert patterns, f"{name} copies no listed device"
+        block, original = COPIES[patterns[0]]
+        model, params = instances(ROOT / "cells" / f"{block}.sp")[original]
+        copy_model, copy_params = bias[name]
+        assert copy_model == model, f"{name} is not a {model} like {block} {original}"
+        for key in ("w", "l", "ng"):
+            assert copy_params.get(key, "1") == params.get(key, "1"), f"{name} {key} differs from {block} {original}"
+
+
+def test_a_changed_diode_breaks_its_copies(tmp_path, monkeypatch):
+    text = (ROOT / "cells/output_stage.sp").read_text().replace("XMND NB3 NB3 SND VSS sg13_hv_nmos w=5.06u",
+                                                               "XMND NB3 NB3 SND VSS sg13_hv_nmos w=5.5u")
+    assert "w=5.5u" in text
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for path in (ROOT / "cells").glob("*.sp"):
+        (folder / path.name).write_text(path.read_text())
+    (folder / "output_stage.sp").write_text(text)
+    monkeypatch.setattr(sys.modules[__name__], "ROOT", tmp_path)
+    with pytest.raises(AssertionError, match="XMC3A w differs"):
+        test_every_landing_copy_equals_its_diode()
