@@ -27,15 +27,17 @@ gmid: build/gmid/nmos.csv
 build/gmid/nmos.csv: sizing/gmid.py
 	$(PYTHON) sizing/gmid.py --out build/gmid
 
-cells: cells/feedback.sp
+cells: cells/feedback.sp cells/trim_dac.sp
 
-cells/feedback.sp: cells/feedback.py
-	$(PYTHON) cells/feedback.py
+cells/%.sp: cells/%.py
+	$(PYTHON) $<
 
-layout: build/gds/input_stage.gds
+DRAWN = input_stage mirrors output_stage trim_dac
 
-build/gds/input_stage.gds: layout/input_stage.py layout/drawing.py cells/input_stage.sp build/deps.stamp
-	$(PYTHON) layout/input_stage.py --netlist cells/input_stage.sp --out $@
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/drawing.py cells/%.sp build/deps.stamp
+	$(PYTHON) layout/$*.py --netlist cells/$*.sp --out $@
 
 model: build/model/diecoa.osdi
 
@@ -44,7 +46,7 @@ build/model/diecoa.osdi: model/diecoa.va
 	openvaf $< -o $@
 
 layout-plot: layout
-	$(PYTHON) layout/plot.py build/gds/input_stage.gds doc/input_stage_layout.png
+	for block in $(DRAWN); do $(PYTHON) layout/plot.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 sizes: gmid
 	$(PYTHON) sizing/size.py

@@ -13,16 +13,17 @@ XMO2 TN OCM VDD VDD sg13_hv_pmos w=10.94u l=2u ng=2 ; 4 uA under the output comm
 * fcs_p inverters
 * each inverter pmos pair sits in its own well on the top node, which keeps the top source
 * saturated at 3.0 V and -20 C.
+* the nmos halves have two fingers, so that each inverter pair can be drawn in common centroid.
 XMIP1 OUTP AN TP TP sg13_hv_pmos w=7.73u l=0.5u ng=2 ; 12.5 uA at gm/ID 8, drives outp
-XMIN1 OUTP AN BP VSS sg13_hv_nmos w=2.77u l=0.5u ng=1 ; 12.5 uA at gm/ID 9.6, drives outp
+XMIN1 OUTP AN BP VSS sg13_hv_nmos w=2.77u l=0.5u ng=2 ; 12.5 uA at gm/ID 9.6, drives outp
 XMIP2 FBP AP TP TP sg13_hv_pmos w=7.73u l=0.5u ng=2 ; drives fbp
-XMIN2 FBP AP BP VSS sg13_hv_nmos w=2.77u l=0.5u ng=1 ; drives fbp
+XMIN2 FBP AP BP VSS sg13_hv_nmos w=2.77u l=0.5u ng=2 ; drives fbp
 
 * fcs_n inverters
 XMIP3 OUTN AP TN TN sg13_hv_pmos w=7.73u l=0.5u ng=2 ; drives outn
-XMIN3 OUTN AP BN VSS sg13_hv_nmos w=2.77u l=0.5u ng=1 ; drives outn
+XMIN3 OUTN AP BN VSS sg13_hv_nmos w=2.77u l=0.5u ng=2 ; drives outn
 XMIP4 FBN AN TN TN sg13_hv_pmos w=7.73u l=0.5u ng=2 ; drives fbn
-XMIN4 FBN AN BN VSS sg13_hv_nmos w=2.77u l=0.5u ng=1 ; drives fbn
+XMIN4 FBN AN BN VSS sg13_hv_nmos w=2.77u l=0.5u ng=2 ; drives fbn
 
 * bottom sinks
 XRND SND VSS VSS rppd w=0.5u l=288u ; replica degeneration, 150 kohm

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 UNIT = "w=1.06u l=10u ng=1"
-DIODE = "w=53.17u l=10u ng=50"
+DIODE_UNITS = 50
 SWITCH = "w=0.5u l=0.45u ng=1"
 BITS = 6
 
@@ -16,11 +16,12 @@ def netlist():
              "* 10.6 um2 match to about 4%, which keeps the mid-code step within about 6 nA, and their",
              "* 1.1 pF of gate is a quarter of the 50 um2 units' gate. The line lands within the bias",
              "* block's wake-up window, where it runs at 17 times its current into a short copy of this",
-             "* diode. The diode is 50 fingers of the unit, so the step holds its ratio over corner and",
-             "* temperature.",
-             f"XMD NBT NBT VSS VSS sg13_hv_nmos {DIODE} ; 1 uA, fifty units",
-             "XMDD NBT ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; power-down pull-down",
-             "", "* bit complements"]
+             "* diode. The diode is 50 of the units, each its own instance so that it sits in the array",
+             "* with them, and the step holds its ratio over corner and temperature."]
+    for index in range(DIODE_UNITS):
+        lines.append(f"XMD_{index} NBT NBT VSS VSS sg13_hv_nmos {UNIT} ; diode unit, 20 nA of its 1 uA")
+    lines += ["XMDD NBT ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; power-down pull-down",
+              "", "* bit complements"]
     for bit in range(BITS):
         lines.append(f"XMIP{bit} TRIMB{bit} TRIM{bit} VDD VDD sg13_hv_pmos {SWITCH} ; inverter")
         lines.append(f"XMIN{bit} TRIMB{bit} TRIM{bit} VSS VSS sg13_hv_nmos {SWITCH} ; inverter")

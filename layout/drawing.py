@@ -38,6 +38,13 @@ CAP_GAP = 4.0
 ROW_GAP = 2.0
 ROW_WIDTH = 165.0
 SEGMENT_LENGTH = 40.0
+# wells on different nets, with margin over the 0.62 um enclosure in thick oxide (NW.c1, NW.e1)
+# and the 1.8 um space (NW.b1)
+WELL_ENCLOSURE = 0.8
+WELL_SPACE = 2.0
+WELL_GAP = 2 * WELL_ENCLOSURE + WELL_SPACE
+# LU.a: every P+ area in a well within 20 um of its tie
+TIE_REACH = 15.0
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -178,6 +185,7 @@ class Block:
         self.pins = []
         self.width = 0.0
         self.anchored = False
+        self.wells = []
 
     def place(self, other, dx):
         for cell, x, y in other.references:
@@ -186,6 +194,8 @@ class Block:
             self.boxes.append((layer, x1 + dx, y1, x2 + dx, y2))
         for net, x, y, side, style in other.pins:
             self.pins.append((net, x + dx, y, side, style))
+        for x1, y1, x2, y2 in other.wells:
+            self.wells.append((x1 + dx, y1, x2 + dx, y2))
 
 
 def mos_unit(kit, kind, finger_width, length, fingers, drain, gate, source):
@@ -194,6 +204,7 @@ def mos_unit(kit, kind, finger_width, length, fingers, drain, gate, source):
     unit = Block()
     unit.references.append((cell, 0.0, 0.0))
     unit.width = max(b[1][0] for b in shapes(cell, ACTIV))
+    unit.height = max(b[1][1] for b in shapes(cell, ACTIV))
     unit.oxide = shapes(cell, THICKGATEOX)[0]
 
     for index, strip in enumerate(shapes(cell, METAL1)):
@@ -290,6 +301,79 @@ def matched_mos(kit, devices, fingers_per_unit, rows):
     return blocks
 
 
+def well_tie(kit, height, net):
+    # an ntap strip as tall as the channel, its metal1 led up to the tracks like a source
+    cell = kit.cell("ntap1", w=um(1.0), l=um(height))
+    tie = Block()
+    tie.references.append((cell, 0.0, 0.0))
+    tie.width = 1.0
+    metal = shapes(cell, METAL1)[0]
+    tie.pins.append((net, 0.5, metal[1][1], "top", "m1"))
+    return tie
+
+
+def own_well(kit, parts, bulk):
+    # parts side by side in one well on the bulk net, each after a tie strip within reach
+    block = Block()
+    height = max(part.height for part in parts)
+    x, reach = 0.0, None
+    for part in parts:
+        if reach is None or x + part.width > reach:
+            tie = well_tie(kit, height, bulk)
+            block.place(tie, x)
+            x += tie.width
+            reach = x + TIE_REACH
+            x += UNIT_GAP
+        block.place(part, x)
+        x += part.width + UNIT_GAP
+    block.width = x - UNIT_GAP
+    (x1, y1), (x2, y2) = parts[-1].oxide
+    block.boxes.append((THICKGATEOX, x1, y1, block.width + (x2 - parts[-1].width), y2))
+    block.wells.append((-WELL_ENCLOSURE, -WELL_ENCLOSURE, block.width + WELL_ENCLOSURE, height + WELL_ENCLOSURE))
+    block.kind = "pmos"
+    block.bulk = bulk
+    return block
+
+
+def matched_wells(kit, devices, fingers_per_unit):
+    # a common-centroid set of pmos whose wells sit on nets of their own (their sources): each run
+    # of one device's units takes a well and a tie, and the end dummies join the end wells
+    first = devices[0]
+    length = micron(first.params["l"])
+    fingers = int(first.params.get("ng", "1"))
+    for device in devices:
+        if device.kind != "pmos":
+            raise ValueError(f"{device.name}: only pmos sit in wells of their own")
+        if (micron(device.params["w"]), micron(device.params["l"]), int(device.params.get("ng", "1"))) != (
+                micron(first.params["w"]), length, fingers):
+            raise ValueError(f"{device.name} does not match {first.name}")
+    if fingers % fingers_per_unit:
+        raise ValueError(f"{first.name}: {fingers} fingers do not split into units of {fingers_per_unit}")
+    finger_width = snap(micron(first.params["w"]) / fingers)
+
+    runs = []
+    for item in pattern(len(devices), fingers // fingers_per_unit):
+        if runs and runs[-1][0] == item:
+            runs[-1][1] += 1
+        else:
+            runs.append([item, 1])
+
+    blocks = []
+    for index, (item, count) in enumerate(runs):
+        drain, gate, source, bulk = devices[item].nets
+        dummy = mos_unit(kit, "pmos", finger_width, length, 1, bulk, bulk, bulk)
+        parts = [mos_unit(kit, "pmos", finger_width, length, fingers_per_unit, drain, gate, source)
+                 for _ in range(count)]
+        if index == 0:
+            parts.insert(0, dummy)
+        if index == len(runs) - 1:
+            parts.append(dummy)
+        block = own_well(kit, parts, bulk)
+        block.anchored = True
+        blocks.append(block)
+    return blocks
+
+
 def single_mos(kit, device):
     fingers = int(device.params.get("ng", "1"))
     finger_width = snap(micron(device.params["w"]) / fingers)
@@ -357,6 +441,17 @@ class Row:
         self.blocks = blocks
         self.gap = gap
         self.width = sum(block.width for block in blocks) + gap * (len(blocks) - 1)
+        own = [block for block in blocks if block.wells]
+        if own:
+            # blocks in wells of their own may sit on different bulk nets, but never beside a shared well
+            if kind != "pmos":
+                raise ValueError(f"a {kind} row holds blocks in wells of their own")
+            if len(own) < len(blocks):
+                raise ValueError("a pmos row mixes blocks in wells of their own with a shared well")
+            if gap < WELL_GAP:
+                raise ValueError(f"wells on different nets need a gap of {WELL_GAP} um, not {gap}")
+            self.bulk = None
+            return
         bulks = {block.bulk for block in blocks}
         if len(bulks) > 1:
             raise ValueError(f"a {kind} row mixes bulk nets {sorted(bulks)}")
@@ -477,8 +572,12 @@ def draw_row(top, kit, row, y0, columns, column_points):
                 square(top, TOPVIA1, x, ty, 0.42)
                 via_stack(top, x, ty, 3)
 
+    # wells of blocks that carry their own ties
+    for x1, y1, x2, y2 in content.wells:
+        box(top, NWELL, x1, y0 + y1, x2, y0 + y2)
+
     # substrate or well ties below the bottom tracks
-    if row.kind in ("resistor", "pmos"):
+    if row.kind == "resistor" or (row.kind == "pmos" and not content.wells):
         height = 0.78 if row.kind == "resistor" else 1.0
         tie_bottom = result["bottom"] - 0.8 - height
         draw_tie(top, kit, row, tie_bottom, height, columns, column_points)
