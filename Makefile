@@ -7,6 +7,7 @@ NETLIST ?= schematic, input stage extracted
 NOISE_RUN ?=
 NOISE_NAME ?= $(RUN_NAME)
 AMBIENT = 0.1u,0.3u,0.5u,1u,1.5u,2u
+AMBIENT_CORNERS ?= tt,slow_cold,fast_hot
 AMBIENT_RUN = build/ambient
 
 MODEL_RUN ?= build/signoff/diecoa/spec/model/tt
@@ -65,10 +66,11 @@ figures:
 	$(PYTHON) -m diecoa.figures $(RUN) doc --run-name "$(RUN_NAME)" --netlist "$(NETLIST)" \
 		$(if $(NOISE_RUN),--noise-run '$(NOISE_RUN)' --noise-name "$(NOISE_NAME)")
 
-# the six runs side by side, about three minutes
+# six runs a corner, six side by side, about ten minutes for the three corners
 ambient: all
-	signoff sim signoff/diecoa.toml pulse --corner tt -j 6 --at ambient=$(AMBIENT) --out $(AMBIENT_RUN)
-	$(PYTHON) -m diecoa.ambient $(AMBIENT_RUN)/spec doc/settling_ambient.csv --run-name "$(RUN_NAME)"
+	signoff sim signoff/diecoa.toml pulse --corner $(AMBIENT_CORNERS) -j 6 --at ambient=$(AMBIENT) --out $(AMBIENT_RUN)
+	$(PYTHON) -m diecoa.ambient $(AMBIENT_RUN)/spec doc/settling_ambient.csv --run-name "$(RUN_NAME)" \
+		--corners $(AMBIENT_CORNERS)
 
 crossings: all
 	$(PYTHON) -m diecoa.crossings

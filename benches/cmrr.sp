@@ -9,7 +9,7 @@ Xiref IREFS VDD 0 iref_source
 Viref IREFS IREF 0
 Ven ENS 0 {vdd}
 Ren ENS EN 1k
-Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive code=16
+Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive
 Cpd INP INN 20p
 Ipd INN INP 0.1u
 

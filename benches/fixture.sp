@@ -10,8 +10,9 @@ XR1 OUT VCM VSS rppd w=1u l=38.65u
 C1 OUT VCM 1p
 .ends adc_load
 
-.subckt trim_drive TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS code=16
-* static code, each bit through 1 kohm
+.subckt trim_drive TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS code=32
+* static code, each bit through 1 kohm. Code 32 is where a trimmed part sits, and its dac adds 20 nA
+* in the direction of the ambient current, so a bench at this code sees the output a trimmed part has.
 V0 D0 VSS {vdd*(floor(code/1)-2*floor(code/2))}
 V1 D1 VSS {vdd*(floor(code/2)-2*floor(code/4))}
 V2 D2 VSS {vdd*(floor(code/4)-2*floor(code/8))}

@@ -10,7 +10,7 @@ Xiref IREFS VDD 0 iref_source
 Viref IREFS IREF 0
 Ven ENS 0 PWL(0 0 0.5u 0 0.505u {vdd})
 Ren ENS EN 1k
-Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive code=16
+Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive
 
 * photodiode at 100 nA ambient minus 2.5 uA, then plus 2.5 uA, each held until settled
 Cpd INP INN 20p

@@ -7,7 +7,7 @@ Vcm VCMS 0 {vdd/2}
 Rcm VCMS VCM 1k
 Ven ENS 0 {vdd}
 Ren ENS EN 1k
-Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive code=16
+Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive
 
 * unity gain: feedback terminals straight to the inputs through the probes
 Xiref1 IREFS1 VDD 0 iref_source

@@ -9,7 +9,7 @@ Vcm VCMS 0 {vdd/2}
 Rcm VCMS VCM 1k
 Xiref IREFS VDDB 0 iref_source
 Viref IREFS IREF 0
-Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive code=16
+Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive
 
 * a staircase of photocurrent from 0.1 uA in 0.5 uA steps of 2 us from 6 us, 5 us after EN so that the
 * first level has settled, then after a power-down a pulse that starts at 10.1 uA (four nominal steps)

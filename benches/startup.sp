@@ -11,7 +11,7 @@ Xiref IREFS VDD 0 iref_source
 Viref IREFS IREF 0
 Ren VDD EN 1k
 
-* code 31: TRIM0 to TRIM4 high, TRIM5 low
+* code 31, the other code a trimmed part holds: the pins tied to the ramping supply come up with it
 R0 VDD TRIM0 1k
 R1 VDD TRIM1 1k
 R2 VDD TRIM2 1k

@@ -32,6 +32,7 @@ def configuration():
     for name, process, supply, temp, passives in CROSSINGS:
         lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {supply}",
                   f"temp = {temp}", f'res = "{passives}"', f'cap = "{passives}"', f'hbt = "{passives}"']
+    FOLDER.mkdir(parents=True, exist_ok=True)
     path = FOLDER / "crossings.toml"
     path.write_text("\n".join(lines) + "\n")
     return path

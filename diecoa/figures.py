@@ -23,6 +23,7 @@ ZOOM_UA = 1.0
 OFFSET_LIMIT_NA = 60.0
 SETTLE_LIMIT_US = 2.0
 NOISE_BAND = (100.0, 100e3)
+WIDE_BAND = (100.0, 100e6)
 
 
 def _pyplot():
@@ -141,7 +142,7 @@ def loop_gain(run, png, note):
 
 # settling against ambient current
 
-AMBIENT_COLUMNS = ("ambient_ua", "settle_us", "settle_first_us", "settle_repeat_us", "run")
+AMBIENT_COLUMNS = ("ambient_ua", "settle_us", "settle_first_us", "settle_repeat_us", "corner", "run")
 
 
 def read_ambient(path):
@@ -157,7 +158,7 @@ def read_ambient(path):
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
     table = {name: [] for name in AMBIENT_COLUMNS}
     for number, row in enumerate(rows, start=2):
-        for name in AMBIENT_COLUMNS[:-1]:
+        for name in AMBIENT_COLUMNS[:-2]:
             try:
                 value = float(row[name])
             except (TypeError, ValueError):
@@ -165,6 +166,7 @@ def read_ambient(path):
             if not math.isfinite(value):
                 raise MeasureError(f"{path}: row {number} holds {value} in {name}")
             table[name].append(value)
+        table["corner"].append(row["corner"])
         table["run"].append(row["run"])
     if len(set(table["run"])) != 1:
         raise MeasureError(f"{path}: rows come from the runs {', '.join(sorted(set(table['run'])))}")
@@ -173,20 +175,23 @@ def read_ambient(path):
 
 def settling_ambient(source, png, note):
     table = read_ambient(source)
-    order = sorted(range(len(table["ambient_ua"])), key=table["ambient_ua"].__getitem__)
-    ambient = [table["ambient_ua"][index] for index in order]
     pyplot = _pyplot()
     figure, axis = pyplot.subplots(figsize=(WIDTH_IN, 3.6))
-    for name, style, label in (("settle_first_us", "o-", "first pulse"), ("settle_repeat_us", "s--", "repeated pulse")):
-        axis.plot(ambient, [table[name][index] for index in order], style, color=COLORS["tt"], linewidth=1,
-                  markersize=4, label=label, fillstyle="full" if name == "settle_first_us" else "none")
-    axis.axhline(SETTLE_LIMIT_US, color="black", linestyle=":", linewidth=1, label="2 us limit at 0.1 uA")
+    for corner in dict.fromkeys(table["corner"]):
+        order = sorted((index for index, name in enumerate(table["corner"]) if name == corner),
+                       key=table["ambient_ua"].__getitem__)
+        ambient = [table["ambient_ua"][index] for index in order]
+        for name, style, label in (("settle_first_us", "o-", "first pulse"),
+                                   ("settle_repeat_us", "s--", "repeated pulse")):
+            axis.plot(ambient, [table[name][index] for index in order], style, color=COLORS[corner], linewidth=1,
+                      markersize=4, label=f"{corner}, {label}", fillstyle="full" if name == "settle_first_us" else "none")
+    axis.axhline(SETTLE_LIMIT_US, color="black", linestyle=":", linewidth=1, label="2 us limit")
     axis.set_xlabel("ambient photocurrent (uA)")
     axis.set_ylabel("settling time to 0.2 uA (us)")
     axis.set_ylim(0, 1.15 * SETTLE_LIMIT_US)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("Settling after EN against ambient current, tt", fontsize=10)
+    axis.set_title("Settling after EN against ambient current, trim code 32", fontsize=10)
     _save(figure, png, note.format(run=table["run"][0]), 0.05)
 
 
@@ -277,16 +282,16 @@ def _noise_density(folder):
     table = read_table(path)
     freq = column(table, "frequency", path)
     density = column(table, "in_density", path)
-    if freq[0] > NOISE_BAND[0] * 1.001 or freq[-1] < NOISE_BAND[1] * 0.999:
-        raise MeasureError(f"{path}: spans {freq[0]:g} to {freq[-1]:g} Hz, not 100 Hz to 100 kHz")
+    if freq[0] > WIDE_BAND[0] * 1.001 or freq[-1] < WIDE_BAND[1] * 0.999:
+        raise MeasureError(f"{path}: spans {freq[0]:g} to {freq[-1]:g} Hz, not 100 Hz to 100 MHz")
     if min(density) <= 0:
         raise MeasureError(f"{path}: the density is not positive everywhere")
     return freq, density
 
 
-def _integrated(freq, density):
+def _integrated(freq, density, top=math.inf):
     return math.sqrt(sum((f1 - f0) * (d0 * d0 + d1 * d1) / 2
-                         for f0, f1, d0, d1 in zip(freq, freq[1:], density, density[1:])))
+                         for f0, f1, d0, d1 in zip(freq, freq[1:], density, density[1:]) if f1 <= top * 1.001))
 
 
 def noise_density(run, png, note):
@@ -295,12 +300,14 @@ def noise_density(run, png, note):
     for corner in CORNERS:
         freq, density = _noise_density(_corner_folder(run, "noise", corner))
         axis.loglog(freq, density, color=COLORS[corner], linewidth=1,
-                    label=f"{corner}, {_integrated(freq, density) * 1e9:.2f} nA rms")
-    axis.set_xlim(*NOISE_BAND)
+                    label=f"{corner}, {_integrated(freq, density, NOISE_BAND[1]) * 1e9:.2f} and "
+                          f"{_integrated(freq, density) * 1e9:.1f} nA rms")
+    axis.axvspan(*NOISE_BAND, color="0.9", zorder=0, label="specification's band")
+    axis.set_xlim(*WIDE_BAND)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise current (A/sqrt(Hz))")
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8, title="integrated 100 Hz to 100 kHz", title_fontsize=8)
+    axis.legend(fontsize=7, title="integrated to 100 kHz and to 100 MHz", title_fontsize=7)
     axis.set_title("Input-referred noise current density, .noise estimate", fontsize=10)
     _save(figure, png, note, 0.05)
 
@@ -327,7 +334,8 @@ def main(argv=None):
         function, bench = FIGURES[name]
         source, run_name, corners = args.run, args.run_name, CORNERS
         if name == "settling_ambient":
-            source, run_name, corners = args.ambient, "{run}", ("tt",)
+            source, run_name = args.ambient, "{run}"
+            corners = tuple(dict.fromkeys(read_ambient(args.ambient)["corner"])) if Path(args.ambient).is_file() else CORNERS
         elif name == "noise_density" and args.noise_run:
             source, run_name = args.noise_run, args.noise_name or args.run_name
         try:

@@ -25,8 +25,9 @@ MIRRORS = ROOT / "cells/mirrors.sp"
 # test conditions
 PHOTODIODE = 20e-12
 AMBIENT = 0.1e-6
-CODE = 16
-HIGH_CODE = 48
+# a trimmed part sits at code 32; the dac step is read between it and full scale
+CODE = 32
+HIGH_CODE = 63
 OVERLOAD = 20e-6
 SWEEP = "dec 20 10 100meg"
 # a cold start from the DC supply reaches the levels of a 60 us optran by 20 us at tt; 25 us keeps a margin

@@ -42,10 +42,14 @@ _PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_
 _STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 _RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_SOURCE = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(ctypes.c_double), ctypes.c_double, ctypes.c_char_p,
+                           ctypes.c_int, ctypes.c_void_p)
 
 
 class Spice:
-    def __init__(self, library=None):
+    """ngspice in this process. source(name, time) gives the value of each 'external' voltage or current source."""
+
+    def __init__(self, library=None, source=None):
         name = library or os.environ.get("NGSPICE_LIBRARY") or ctypes.util.find_library("ngspice")
         if not name:
             raise SpiceError("libngspice is not installed")
@@ -62,6 +66,18 @@ class Spice:
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         printer, status, leave, running = self._callbacks
         self.lib.ngSpice_Init(printer, status, leave, None, None, running, None)
+        if source:
+            self._source = source
+            self._source_callback = _SOURCE(self._external)
+            self._ident = ctypes.c_int(0)
+            self.lib.ngSpice_Init_Sync.argtypes = [_SOURCE, _SOURCE, ctypes.c_void_p,
+                                                   ctypes.POINTER(ctypes.c_int), ctypes.c_void_p]
+            self.lib.ngSpice_Init_Sync(self._source_callback, self._source_callback, None,
+                                       ctypes.byref(self._ident), None)
+
+    def _external(self, value, time, name, _ident, _user):
+        value[0] = self._source(name.decode().lower(), time)
+        return 0
 
     def _print(self, text, _ident, _user):
         self.log.append(text.decode(errors="replace"))

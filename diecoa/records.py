@@ -48,7 +48,7 @@ def _bench(header, params, source, control):
 .include {header}
 .include {ROOT / 'benches/fixture.sp'}
 {SUPPLIES}
-Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive code=16
+Xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 trim_drive
 Cpd INP INN 20p
 {source}
 Ndut INP INN OUTP OUTN VCM IREF EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 diecoa_model
