@@ -2,7 +2,9 @@ PYTHON ?= python3
 PULSE_RUN = build/signoff/diecoa.sim.pulse/spec/pulse/tt
 RUN ?= build/signoff/diecoa/spec
 RUN_NAME ?= $(shell git rev-parse --short HEAD)
-NETLIST ?= schematic, input stage extracted
+NETLIST ?= input stage, mirrors, output stage and trim DAC extracted
+SCHEMATIC_RUN ?= build/schematic
+SCHEMATIC_NAME ?= $(RUN_NAME)
 # empty: the noise figure reads RUN; else a spec folder, {corner} for one a corner
 NOISE_RUN ?=
 NOISE_NAME ?= $(RUN_NAME)
@@ -11,9 +13,9 @@ AMBIENT_CORNERS ?= tt,slow_cold,fast_hot
 AMBIENT_RUN = build/ambient
 
 MODEL_RUN ?= build/signoff/diecoa/spec/model/tt
-STAGE_RUN ?= build/signoff/input_stage
+RUNS ?= build/signoff
 
-.PHONY: all deps gmid cells layout model layout-plot sizes test pulse signoff crossings figures ambient records characteristics clean
+.PHONY: all deps gmid cells layout model layout-plot sizes test pulse signoff crossings figures schematic ambient records characteristics clean
 
 all: deps gmid cells layout model
 
@@ -64,7 +66,12 @@ signoff: all
 
 figures:
 	$(PYTHON) -m diecoa.figures $(RUN) doc --run-name "$(RUN_NAME)" --netlist "$(NETLIST)" \
+		--schematic-run $(SCHEMATIC_RUN)/spec --schematic-name "$(SCHEMATIC_NAME)" \
 		$(if $(NOISE_RUN),--noise-run '$(NOISE_RUN)' --noise-name "$(NOISE_NAME)")
+
+# the pulse and loop benches at tt on the schematics, for the figure beside the extracted run
+schematic: all
+	signoff sim signoff/diecoa.toml pulse loop --corner tt --schematic -j 2 --out $(SCHEMATIC_RUN)
 
 # six runs a corner, six side by side, about ten minutes for the three corners
 ambient: all
@@ -76,7 +83,7 @@ crossings: all
 	$(PYTHON) -m diecoa.crossings
 
 characteristics:
-	$(PYTHON) -m diecoa.datasheet --run $(dir $(RUN)) --input-stage $(STAGE_RUN) --run-name "$(RUN_NAME)"
+	$(PYTHON) -m diecoa.datasheet --runs $(RUNS) --run-name "$(RUN_NAME)"
 
 records: all
 	$(PYTHON) -m diecoa.records $(MODEL_RUN)

@@ -1,6 +1,6 @@
 """Write doc/characteristics.rst, the datasheet's table of electrical characteristics, from sign-off runs.
 
-python3 -m diecoa.datasheet --run build/signoff/diecoa --input-stage build/signoff/input_stage --run-name TEXT
+python3 -m diecoa.datasheet --runs build/signoff --run-name TEXT
 """
 
 import argparse
@@ -13,16 +13,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc/characteristics.rst"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+PLACE = re.compile(r"^(tt|slow_cold|fast_hot)(_sample_\d+)?(_.+)?$")
+CONFIGURATIONS = ("diecoa", "input_stage", "mirrors", "output_stage", "trim_dac")
 LOGS = ("post.log", "command.log", "run.log")
 
 WHOLE = "S"
 EXTRACTED = "X"
 MODEL = "M"
 LAYOUT = "L"
-VIEWS = {WHOLE: "the whole circuit with the input stage extracted and the other blocks as schematics",
-         EXTRACTED: "the input stage extracted alone",
+VIEWS = {WHOLE: "the whole circuit with the input stage, mirrors, output stage and trim DAC extracted and the "
+                "feedback network, cmfb and bias as schematics",
+         EXTRACTED: "a drawn block extracted, in its own bench, with the undrawn blocks that the bench needs as "
+                    "schematics",
          MODEL: "the Verilog-A model, its parameters from the same run",
-         LAYOUT: "the drawn input stage"}
+         LAYOUT: "the drawn block"}
+AMBIENT = "ambient_2u"
 
 # section, parameter, conditions, run, bench, figure, unit, limit, view
 TABLE = (
@@ -46,13 +51,23 @@ TABLE = (
      "at least 45", WHOLE),
     ("Closed loop", "Input regulation, worst phase margin", "open, 0.5 to 20 pF", "input_stage", "inloop", "pm_deg",
      "deg", "at least 45", EXTRACTED),
+    ("Closed loop", "Mirror pole", "45 deg lag, mirrors alone", "mirrors", "mirror", "pole_mhz", "MHz",
+     "at least 25", EXTRACTED),
+    ("Closed loop", "Output stage current at clipping", "A+ and A- 1 V apart", "output_stage", "fcs", "clip_ua",
+     "uA", "at least 36", EXTRACTED),
     ("Closed loop", "Linear output range", "gain within 1%", "diecoa", "overload", "linear_range_ua", "uA",
-     "at least 30", WHOLE),
+     "at least 40", WHOLE),
     ("Closed loop", "CMRR", "10 Hz, 10 mismatch seeds", "diecoa", "cmrr", "cmrr_db", "dB", "at least 40",
      WHOLE),
     ("Closed loop", "Input noise current", "100 Hz to 100 kHz", "diecoa", "noise", "in_rms_na", "nA rms",
      "at most 5", WHOLE),
+    ("Closed loop", "Output noise voltage, differential", "100 Hz to 100 MHz", "diecoa", "noise", "out_wide_uv",
+     "uV rms", "", WHOLE),
+    ("Closed loop", "Input noise current, whole band", "100 Hz to 100 MHz, by the DC transimpedance", "diecoa",
+     "noise", "in_wide_na", "nA rms", "", WHOLE),
     ("Duty-cycled use", "Settling to 1% after EN", "worse of two pulses", "diecoa", "pulse", "settle_us", "us",
+     "at most 2", WHOLE),
+    ("Duty-cycled use", "Settling to 1% after EN", "2 uA of ambient", "diecoa", f"pulse@{AMBIENT}", "settle_us", "us",
      "at most 2", WHOLE),
     ("Duty-cycled use", "Settling, first pulse", "from power-down", "diecoa", "pulse", "settle_first_us", "us", "",
      WHOLE),
@@ -62,6 +77,8 @@ TABLE = (
      WHOLE),
     ("Duty-cycled use", "Bias lines within 1%", "after EN", "diecoa", "pulse", "bias_wake_us", "us", "at most 0.3",
      WHOLE),
+    ("Duty-cycled use", "Trim DAC line within 1%", "code 63, after EN", "trim_dac", "dac", "wake_us", "us",
+     "at most 0.3", EXTRACTED),
     ("Duty-cycled use", "Energy from EN to settled", "", "diecoa", "pulse", "energy_nj", "nJ", "", WHOLE),
     ("Duty-cycled use", "Wake-up time constant", "line NB1 after EN", "diecoa", "model", "wake_tau_ns", "ns", "",
      WHOLE),
@@ -79,10 +96,25 @@ TABLE = (
     ("Offset and trim", "Offset after trim, 1 uA added", "-20 to 85 C", "diecoa", "trim", "far_offset_after_na",
      "nA", "at most 60", WHOLE),
     ("Offset and trim", "Trim step", "input-referred", "diecoa", "model", "trim_step_na", "nA", "", WHOLE),
-    ("Layout", "Input stage area", "", "input_stage", None, "input_stage.area_um2", "um2", "", LAYOUT),
-    ("Layout", "Largest distance to a substrate tie", "LU.b", "input_stage", "rules", "lu_b_um", "um",
+    ("Layout", "Area", "input stage", "input_stage", None, "input_stage.area_um2", "um2", "", LAYOUT),
+    ("Layout", "Largest distance to a substrate tie", "LU.b, input stage", "input_stage", "rules", "lu_b_um", "um",
      "at most 20", LAYOUT),
-    ("Layout", "Spaces below the wide-metal rules", "", "input_stage", "rules", "wide_space_violations", "", "0",
+    ("Layout", "Spaces below the wide-metal rules", "input stage", "input_stage", "rules", "wide_space_violations", "", "0",
+     LAYOUT),
+    ("Layout", "Area", "mirrors", "mirrors", None, "mirrors.area_um2", "um2", "", LAYOUT),
+    ("Layout", "Largest distance to a substrate tie", "LU.b, mirrors", "mirrors", "rules", "lu_b_um", "um",
+     "at most 20", LAYOUT),
+    ("Layout", "Spaces below the wide-metal rules", "mirrors", "mirrors", "rules", "wide_space_violations", "", "0",
+     LAYOUT),
+    ("Layout", "Area", "output stage", "output_stage", None, "output_stage.area_um2", "um2", "", LAYOUT),
+    ("Layout", "Largest distance to a substrate tie", "LU.b, output stage", "output_stage", "rules", "lu_b_um", "um",
+     "at most 20", LAYOUT),
+    ("Layout", "Spaces below the wide-metal rules", "output stage", "output_stage", "rules", "wide_space_violations", "", "0",
+     LAYOUT),
+    ("Layout", "Area", "trim DAC", "trim_dac", None, "trim_dac.area_um2", "um2", "", LAYOUT),
+    ("Layout", "Largest distance to a substrate tie", "LU.b, trim DAC", "trim_dac", "rules", "lu_b_um", "um",
+     "at most 20", LAYOUT),
+    ("Layout", "Spaces below the wide-metal rules", "trim DAC", "trim_dac", "rules", "wide_space_violations", "", "0",
      LAYOUT),
 )
 
@@ -105,12 +137,20 @@ def read_figures(path):
 
 
 def bench_values(run, bench, figure):
-    """{place: value} over every corner and sample folder of one bench."""
+    """{place: value} over every corner and sample folder of one bench.
+
+    bench@case takes the folders of a row run at other parameters, named corner_case; a plain bench
+    takes the corner and sample folders alone.
+    """
+    bench, _, case = bench.partition("@")
     folder = run / "spec" / bench
     if not folder.is_dir():
         raise DatasheetError(f"{folder} is missing")
     values = {}
     for place in sorted(path for path in folder.iterdir() if path.is_dir()):
+        match = PLACE.match(place.name)
+        if not match or (match[3] or "") != (f"_{case}" if case else ""):
+            continue
         for name in LOGS:
             log = place / name
             if log.is_file():
@@ -119,7 +159,7 @@ def bench_values(run, bench, figure):
                     values[place.name] = found[figure]
                     break
     if not values:
-        raise DatasheetError(f"no run of {bench} printed {figure}")
+        raise DatasheetError(f"no run of {bench}{' at ' + case if case else ''} printed {figure}")
     return values
 
 
@@ -133,10 +173,15 @@ def report_figure(run, figure):
     return {"layout": float(figures[figure])}
 
 
+def corner_of(place):
+    match = PLACE.match(place)
+    return match[1] if match else place
+
+
 def summary(values):
     """Least, typical and greatest: typical is the tt run, or the median of the tt samples."""
-    typical = [value for place, value in values.items() if place == "tt" or place.startswith("tt_sample_")]
-    middle = values["tt"] if "tt" in values else (statistics.median(typical) if typical else None)
+    typical = [value for place, value in values.items() if corner_of(place) == "tt"]
+    middle = typical[0] if len(typical) == 1 else (statistics.median(typical) if typical else None)
     return min(values.values()), middle, max(values.values())
 
 
@@ -174,11 +219,11 @@ def table(runs, run_name):
         if len(values) == 1:
             (place, value), = values.items()
             least = middle = greatest = None
-            if place in ("tt", "layout"):
+            if corner_of(place) in ("tt", "layout"):
                 middle = value
             else:
                 greatest = value
-                conditions = f"{conditions}, {place}" if conditions else place
+                conditions = f"{conditions}, {corner_of(place)}" if conditions else corner_of(place)
         lines += [f"   * - {parameter}", f"     - {conditions}", f"     - {number(least)}",
                   f"     - {number(middle)}", f"     - {number(greatest)}", f"     - {unit}", f"     - {limit}",
                   f"     - {view}"]
@@ -187,13 +232,13 @@ def table(runs, run_name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m diecoa.datasheet")
-    parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/diecoa")
-    parser.add_argument("--input-stage", type=Path, default=ROOT / "build/signoff/input_stage")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build/signoff",
+                        help="folder that holds a run folder a configuration, as build/signoff")
     parser.add_argument("--run-name", required=True)
     parser.add_argument("--out", type=Path, default=OUTPUT)
     args = parser.parse_args(argv)
     try:
-        text = table({"diecoa": args.run, "input_stage": args.input_stage}, args.run_name)
+        text = table({name: args.runs / name for name in CONFIGURATIONS}, args.run_name)
     except DatasheetError as error:
         sys.exit(f"datasheet: {error}")
     args.out.write_text(text)

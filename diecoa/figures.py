@@ -312,7 +312,60 @@ def noise_density(run, png, note):
     _save(figure, png, note, 0.05)
 
 
-FIGURES = {"pulse_corners": (pulse_corners, "pulse"), "loop_gain": (loop_gain, "loop"),
+# the tt pulse, and the schematic against the extracted view
+
+def pulse_tt(run, png, note):
+    path = _corner_folder(run, "pulse", "tt") / "pulse.txt"
+    table = read_table(path)
+    time = [value * 1e6 for value in column(table, "time", path)]
+    out = [value * 1e6 for value in column(table, "dout", path)]
+    enable = column(table, "en", path)
+    pyplot = _pyplot()
+    figure, axis = pyplot.subplots(figsize=(WIDTH_IN, 3.2))
+    axis.plot(time, out, linewidth=1, label="iout(OUTP) - iout(OUTN)")
+    axis.plot(time, [20 * value / max(enable) for value in enable], ":", linewidth=1, label="EN (scaled)")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("current (uA)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="center", fontsize=8)
+    axis.set_title("Pulse bench at tt", fontsize=10)
+    _save(figure, png, note, 0.05)
+
+
+def views_tt(runs, png, note):
+    extracted, schematic = runs
+    pyplot = _pyplot()
+    figure, (settle, loop) = pyplot.subplots(1, 2, figsize=(WIDTH_IN * 1.6, 3.6))
+    for run, style, label in ((schematic, "--", "schematic"), (extracted, "-", "extracted")):
+        time, out, rises, final = _pulse_record(_corner_folder(run, "pulse", "tt"))
+        shifted, values = _window(time, out, rises[0])
+        settle.plot([t * 1e6 for t in shifted], [(value - final) * 1e6 for value in values], style,
+                    color=COLORS["tt"], linewidth=1, label=label)
+        freq, responses = _loop_responses(_corner_folder(run, "loop", "tt"))
+        response = responses["unity gain"]
+        pm_deg = loop_margins(freq, response)[2]
+        loop.semilogx(freq, [20 * math.log10(abs(value)) for value in response], style, color=COLORS["tt"],
+                      linewidth=1, label=f"{label}, PM {pm_deg:.1f} deg")
+    band = post.SETTLE_BAND * 1e6
+    settle.axhspan(-band, band, color="0.85")
+    settle.set_xlim(ZOOM_SPAN[0] * 1e6, ZOOM_SPAN[1] * 1e6)
+    settle.set_ylim(-ZOOM_UA, ZOOM_UA)
+    settle.set_xlabel("time after EN (us)")
+    settle.set_ylabel("dout - settled level (uA)")
+    settle.set_title("First pulse, tt", fontsize=10)
+    settle.legend(fontsize=8)
+    settle.grid(True, alpha=0.3)
+    loop.axhline(0, color="0.4", linewidth=0.8)
+    loop.set_xlabel("frequency (Hz)")
+    loop.set_ylabel("unity-gain loop gain (dB)")
+    loop.set_title("Unity-gain loop, tt", fontsize=10)
+    loop.legend(fontsize=8)
+    loop.grid(True, which="both", alpha=0.3)
+    _save(figure, png, note, 0.06)
+
+
+FIGURES = {"pulse_tt": (pulse_tt, "pulse"), "views_tt": (views_tt, "pulse and loop"),
+           "pulse_corners": (pulse_corners, "pulse"), "loop_gain": (loop_gain, "loop"),
            "settling_ambient": (settling_ambient, "pulse"), "offset_trim": (offset_trim, "trim"),
            "noise_density": (noise_density, "noise")}
 
@@ -326,6 +379,8 @@ def main(argv=None):
     parser.add_argument("--ambient", default="doc/settling_ambient.csv", help="table that make ambient writes")
     parser.add_argument("--noise-run", help="spec folder of the noise runs, {corner} for one a corner")
     parser.add_argument("--noise-name", help="run name for the noise figure")
+    parser.add_argument("--schematic-run", help="spec folder of the pulse and loop benches at tt on the schematics")
+    parser.add_argument("--schematic-name", help="run name of the schematic run")
     parser.add_argument("--only", nargs="+", choices=sorted(FIGURES), help="make these figures alone")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
 
@@ -336,6 +391,15 @@ def main(argv=None):
         if name == "settling_ambient":
             source, run_name = args.ambient, "{run}"
             corners = tuple(dict.fromkeys(read_ambient(args.ambient)["corner"])) if Path(args.ambient).is_file() else CORNERS
+        elif name in ("pulse_tt", "views_tt"):
+            corners = ("tt",)
+            if name == "views_tt":
+                if not args.schematic_run:
+                    print("figures: views_tt needs --schematic-run", file=sys.stderr)
+                    failed = True
+                    continue
+                source = (args.run, args.schematic_run)
+                run_name = f"{args.run_name} and {args.schematic_name or args.run_name} (schematic)"
         elif name == "noise_density" and args.noise_run:
             source, run_name = args.noise_run, args.noise_name or args.run_name
         try:

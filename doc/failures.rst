@@ -383,3 +383,46 @@ Wide lines facing each other
 Run name in the ambient table
    A run name with a comma split the run column of doc/settling_ambient.csv into two fields. The
    generator now refuses such a name.
+
+Drawn signal path
+-----------------
+
+Output range with 2 uA of ambient
+   With 2 uA of ambient photocurrent and trim code 32 the 20 uA step took the output to about 36 uA,
+   the end of the output stage's 35 to 37 uA linear range (its sources of 16 and 20 uA clipped near
+   39.5 uA), where the loop gain collapses, and the pulse settled in 2.34 us at tt and 3.41 us at ss,
+   3.0 V, 85 C. The top sources now carry 21 uA and the bottom sinks 25 uA, with the inverters at a
+   lower gm/ID so that their transconductance stays. The first attempt met the limit: 1.18 us at tt,
+   1.06 us at slow_cold and 1.06 us at fast_hot (`signoff sim signoff/diecoa.toml pulse --at
+   ambient=2e-6 --at code=32` on commit f83dd45, input stage extracted), with the unity-gain margin
+   at ff, 3.0 V, 85 C at 10.77 dB against 10.87 dB before, and the linear range 45.7 uA at tt and
+   44.5 uA at ss, 3.0 V, 85 C (overload bench on commit 68c2a33, four blocks extracted).
+
+Trim code changed in a paused run
+   Changing the code between readings with `alter` on the bit sources of a paused transient stopped
+   on a time step too small at node VCM for some changes (63 to 0, 31 to 32), with a step, a 20 ns
+   ramp or a 1 us ramp alike, while the same changes programmed into one transient ran. The bit
+   sources and the added input are now external sources whose values the procedure gives ngspice,
+   ramped over 0.2 us, so nothing is altered in the paused run.
+
+Rows held to undrawn fixture blocks
+   The output stage's and the trim DAC's benches need the bias block (and the output stage's also
+   cmfb and the feedback network) from their schematics. Listed as cells, the undrawn blocks hold
+   each block's row to the schematic, so signoff fails it although its figure is met with the block
+   extracted. Taking them out of the list and including them in the deck would hide them from that
+   guard, so they stay listed and the two rows stand in signoff/pending with their figures until the
+   blocks are drawn. The mirrors' bench feeds its bias lines from sources instead.
+
+Latch-up ties in the mirrors' VDD well
+   A VDD well holding about ten small PMOS had one tie strip at its left end, which left P+ diffusion
+   more than 20 um from a tie (LU.a, 10 hits). A well now starts a new tie strip before any device
+   that would end more than 15 um past the last one.
+
+Mirror pole lost to routing
+   With every row centred, the extracted pole at fast_hot was 33.1 MHz against 37.8 MHz on the
+   schematic, mostly from long XP, XN, YP and YN tracks and 10 to 13 fF between the two sides. The
+   MOS rows now end at the columns and the cascodes share the PMOS row, which gives 35.6 MHz.
+
+Trim DAC diode off the bits' centre
+   With the switches on one side of each unit the diode's centroid sat 2.13 um from the bits'. Each
+   unit now sits between its two switches, and the diode and every bit share the array centre.

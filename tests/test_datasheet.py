@@ -62,3 +62,14 @@ def test_table_places_a_lone_corner(tmp_path, monkeypatch):
     assert powerdown.split("\n     - ")[1:5] == ["EN low, fast_hot", "", "", "4.5"]
     area = next(row for row in rows if row.startswith("Input stage area"))
     assert area.split("\n     - ")[3] == "77911"
+
+
+def test_a_row_run_at_other_parameters_stays_apart(tmp_path):
+    spec = tmp_path / "spec/pulse"
+    for place, value in (("tt", 0.6), ("slow_cold", 0.7), ("tt_ambient_2u", 1.1), ("fast_hot_ambient_2u", 0.9)):
+        write_log(spec / place, "post.log", f"settle_us = {value}\n")
+    assert bench_values(tmp_path, "pulse", "settle_us") == {"tt": 0.6, "slow_cold": 0.7}
+    assert bench_values(tmp_path, "pulse@ambient_2u", "settle_us") == {"tt_ambient_2u": 1.1,
+                                                                       "fast_hot_ambient_2u": 0.9}
+    with pytest.raises(DatasheetError, match="at ambient_1u"):
+        bench_values(tmp_path, "pulse@ambient_1u", "settle_us")

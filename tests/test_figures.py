@@ -95,8 +95,15 @@ def test_settling_ambient(run, tmp_path):
 
 
 def test_main_makes_every_figure(run, tmp_path):
-    figures.main([str(run), str(tmp_path / "out"), "--run-name", "abc", "--ambient", str(tmp_path / "ambient.csv")])
+    figures.main([str(run), str(tmp_path / "out"), "--run-name", "abc", "--ambient", str(tmp_path / "ambient.csv"),
+                  "--schematic-run", str(run)])
     assert sorted(path.stem for path in (tmp_path / "out").glob("*.png")) == sorted(figures.FIGURES)
+
+
+def test_views_need_the_schematic_run(run, tmp_path):
+    with pytest.raises(SystemExit):
+        figures.main([str(run), str(tmp_path / "out"), "--only", "views_tt"])
+    assert not (tmp_path / "out" / "views_tt.png").exists()
 
 
 def test_main_fails_on_a_missing_run(tmp_path):
