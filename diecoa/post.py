@@ -111,12 +111,13 @@ def pulse(folder):
 
     worse_gain = max((first["gain"], repeat["gain"]), key=lambda value: abs(value - NOMINAL_GAIN))
     settle_us = max(first["settle_us"], repeat["settle_us"])
+    idd_ua = max(first["idd_ua"], repeat["idd_ua"])
     supply = mean_between(time, vdd, end - REFERENCE_WINDOW, end)
     print(f"note: slowest bias line {slowest}; the reference output drifted {drift * 1e9:.1f} nA over its last 10 us")
-    return {"gain": worse_gain, "settle_us": settle_us, "idd_ua": repeat["idd_ua"],
+    return {"gain": worse_gain, "settle_us": settle_us, "idd_ua": idd_ua,
             "gain_first": first["gain"], "gain_repeat": repeat["gain"],
             "settle_first_us": first["settle_us"], "settle_repeat_us": repeat["settle_us"],
-            "bias_wake_us": wake[slowest] * 1e6, "energy_nj": supply * repeat["idd_ua"] * settle_us * 1e-3,
+            "bias_wake_us": wake[slowest] * 1e6, "energy_nj": supply * idd_ua * settle_us * 1e-3,
             "reference_ua": final * 1e6, "reference_drift_na": drift * 1e9,
             "acm_mv": mean_between(time, column(table, "acm", path), end - REFERENCE_WINDOW, end) * 1e3,
             "ocm_mv": mean_between(time, column(table, "ocm", path), end - REFERENCE_WINDOW, end) * 1e3}

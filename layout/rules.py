@@ -170,6 +170,13 @@ def check_netlist(layout, top, path):
 
 def measure(path, netlist=None):
     layout, top = load(path)
+
+    # a drawing on other layer numbers measures nothing and would pass
+    for name in ("Metal1.drawing", "Activ.drawing"):
+        if region(layout, top, name).is_empty():
+            number, datatype = LAYERS[name]
+            raise LayoutError(f"{path}: nothing on {name} ({number}/{datatype})")
+
     if netlist:
         check_netlist(layout, top, netlist)
     figures = []

@@ -123,6 +123,13 @@ def test_loop_that_never_crosses_fails():
         loop_margins(FREQ, [0.5 + 0j] * len(FREQ))
 
 
+def test_loop_below_unity_at_low_frequency_fails():
+    # a zero at 100 Hz lifts a loop that starts at -6 dB to 54 dB before two poles at 100 kHz bring it down
+    response = [0.5 * (1 + 1j * f / 100) / (1 + 1j * f / 1e5) ** 2 for f in FREQ]
+    with pytest.raises(MeasureError, match="does not cross unity"):
+        loop_margins(FREQ, response)
+
+
 def test_double_injection_gives_the_true_loop_gain():
     # driver: -A v(L) into Y_D; load Y_L; true gain A / (Y_D + Y_L)
     gain, driver, load = 0.01, 1 / 10e3 + 1j * 1e-9, 1 / 1e3 + 2j * 1e-9

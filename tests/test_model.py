@@ -170,7 +170,8 @@ def test_extraction_returns_the_parameters_put_in():
     assert params["ilim"] == pytest.approx(39e-6 / 0.98 / 2)
     assert params["tau"] == pytest.approx(60e-9, rel=0.02)
     assert params["idd"] == pytest.approx(155e-6) and params["ipd"] == pytest.approx(3e-9)
-    assert params["viref"] == pytest.approx(0.85)
+    assert params["iref"] == pytest.approx(5e-6) and params["viref"] == pytest.approx(0.85)
+    assert figures["idd_ua"] == pytest.approx(160.0) and figures["iref_ua"] == pytest.approx(5.0)
 
 
 def test_extraction_keeps_the_sign_of_the_offset():
@@ -196,4 +197,29 @@ def test_extraction_refuses_an_input_that_is_not_resistive():
     ac, low, high, overload = synthetic_runs()
     ac["vin"] = [-value for value in ac["vin"]]
     with pytest.raises(model.ModelError):
+        model.extract(ac, low, high, overload)
+
+
+def test_extraction_refuses_a_loop_that_two_poles_cannot_fit():
+    ac, low, high, overload = synthetic_runs()
+    # a zero at 100 kHz in the loop gain T, whose ratios are 2T + 1
+    ac["tv"] = ac["ti"] = [(value - 1) * (1 + 1j * f / 1e5) + 1 for f, value in zip(ac["frequency"], ac["tv"])]
+    with pytest.raises(model.ModelError, match="pole fit misses"):
+        model.extract(ac, low, high, overload)
+
+
+def test_extraction_refuses_loads_that_take_too_little():
+    ac, low, high, overload = synthetic_runs()
+    ac["iload"] = [0.3 * value for value in ac["ifb"]]
+    with pytest.raises(model.ModelError, match="loads take 30.0%"):
+        model.extract(ac, low, high, overload)
+
+
+# readings before and after EN rises
+@pytest.mark.parametrize("reading, off, on", [("idd", -3e-9, 155e-6), ("idd", 3e-9, 2e-9), ("pin_current", 0.0, 0.0),
+                                               ("pin_voltage", 3.3, 3.3), ("pin_voltage", 3.3, -0.1)])
+def test_extraction_refuses_supply_readings_out_of_order(reading, off, on):
+    ac, low, high, overload = synthetic_runs()
+    low[reading] = [off if t < model.ENABLE_EDGE else on for t in low["time"]]
+    with pytest.raises(model.ModelError, match="out of order"):
         model.extract(ac, low, high, overload)

@@ -27,6 +27,13 @@ def test_sine_fit_needs_samples():
         records.modulation([0.01 * index for index in range(10)], [0.0] * 10, 1.2, 0.01)
 
 
+def test_pulse_samples_are_lit_less_dark():
+    # pulses of 20 and 10 uA on 0.4 uA of ambient, each LED falling just after its sample
+    time = [index * 1e-8 for index in range(4001)]
+    out = [0.4e-6 + (20e-6 if 1e-6 <= t < 9.05e-6 else 10e-6 if 21e-6 <= t < 29.05e-6 else 0.0) for t in time]
+    assert records.pulse_samples(time, out, [1e-6, 21e-6]) == [pytest.approx(20e-6), pytest.approx(10e-6)]
+
+
 def soft_limit(limit=20e-6, gain=4.0, span=15e-6, step=0.01e-6):
     inputs = [-span + index * step for index in range(int(round(2 * span / step)) + 1)]
     return inputs, [2 * limit * math.tanh(gain * x / (2 * limit)) for x in inputs]

@@ -14,10 +14,21 @@ SCRIPT = ROOT / "layout" / "rules.py"
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
-def draw(folder, shapes, name="case.gds"):
+# a narrow Metal1 line and a tie far off, for drawings that lack either layer
+BASE = {"Metal1.drawing": [(-100, -100, -99, -99.8)],
+        "Activ.drawing": [(-100, -90, -99, -89)], "pSD.drawing": [(-100.2, -90.2, -98.8, -88.8)]}
+
+
+def draw(folder, shapes, name="case.gds", base=True):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("top")
+    if base:
+        if "Activ.drawing" not in shapes:
+            shapes = {**shapes, "Activ.drawing": BASE["Activ.drawing"],
+                      "pSD.drawing": shapes.get("pSD.drawing", []) + BASE["pSD.drawing"]}
+        if "Metal1.drawing" not in shapes:
+            shapes = {**shapes, "Metal1.drawing": BASE["Metal1.drawing"]}
     for layer, boxes in shapes.items():
         index = layout.layer(*rules.LAYERS[layer])
         for x1, y1, x2, y2 in boxes:
@@ -89,12 +100,43 @@ def test_lu_b_corner(tmp_path):
     assert figures["lu_b_um"] == pytest.approx((15 ** 2 + 20 ** 2) ** 0.5, abs=0.1)
 
 
-def test_lu_b_ignores_nwell(tmp_path):
+@pytest.mark.parametrize("cover", ["NWell.drawing", "PWell.block", "nSD.block"])
+def test_lu_b_ignores_diffusion_outside_nplus_in_pwell(tmp_path, cover):
     shapes = tie_and_nplus(15)
     shapes["Activ.drawing"].append((60, 0, 65, 10))
-    shapes["NWell.drawing"] = [(58, -2, 67, 12)]
+    shapes[cover] = [(58, -2, 67, 12)]
     code, figures = run(draw(tmp_path, shapes))
     assert figures["lu_b_um"] == pytest.approx(15.0, abs=0.1)
+
+
+def test_lu_b_ignores_pplus_in_nwell(tmp_path):
+    shapes = tie_and_nplus(30)
+    shapes["Activ.drawing"].append((32, 0, 33, 10))
+    shapes["pSD.drawing"].append((31.8, -0.2, 33.2, 10.2))
+    shapes["NWell.drawing"] = [(31.6, -2, 35, 12)]
+    code, figures = run(draw(tmp_path, shapes))
+    assert figures["lu_b_um"] == pytest.approx(30.0, abs=0.1)
+
+
+def two_ties(near, far, mirrored):
+    # ties at both ends of a 100 um span, each with an N+ shape whose far edge lies near or far um
+    # beyond it; mirrored turns the drawing half a turn about its centre
+    shapes = {
+        "Activ.drawing": [(0, 0, 1, 10), (1 + near - 5, 0, 1 + near, 10),
+                          (99, 30, 100, 40), (99 - far, 30, 99 - far + 5, 40)],
+        "pSD.drawing": [(-0.2, -0.2, 1.2, 10.2), (98.8, 29.8, 100.2, 40.2)],
+    }
+    if mirrored:
+        shapes = {layer: [(100 - x2, 40 - y2, 100 - x1, 40 - y1) for x1, y1, x2, y2 in boxes]
+                  for layer, boxes in shapes.items()}
+    return shapes
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_lu_b_of_several_ties_is_the_worst_nplus(tmp_path, mirrored):
+    code, figures = run(draw(tmp_path, two_ties(9, 12, mirrored)))
+    assert code == 0
+    assert figures["lu_b_um"] == pytest.approx(12.0, abs=0.1)
 
 
 def test_lu_b_without_tie(tmp_path):
@@ -132,6 +174,25 @@ def test_metal_wide10(tmp_path, level, space, count):
     assert figures[f"m{level}_wide_space_violations"] == 0
     assert figures["wide_space_violations"] == count
     assert figures[f"m{level}_wide10_space_um"] == pytest.approx(space, abs=1e-3)
+
+
+@pytest.mark.parametrize("above, below, count", [(0.2, 0.3, 1), (0.3, 0.2, 1), (0.2, 0.22, 2), (0.22, 0.2, 2)])
+def test_wide_line_between_two_neighbours(tmp_path, above, below, count):
+    shapes = lines_apart("Metal2.drawing", (0, 0, 5, 1), 0.2, above, 5)
+    shapes["Metal2.drawing"].append((0, -below - 0.2, 5, -below))
+    code, figures = run(draw(tmp_path, shapes))
+    assert code == 0
+    assert figures["m2_wide_space_violations"] == count
+    assert figures["wide_space_violations"] == count
+    assert figures["m2_wide_space_um"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_violations_add_over_layers(tmp_path):
+    shapes = lines_apart("Metal1.drawing", (0, 0, 5, 1), 0.16, 0.2, 5)
+    shapes.update(lines_apart("Metal3.drawing", (0, 0, 2, 1), 0.2, 0.2, 2))
+    code, figures = run(draw(tmp_path, shapes))
+    assert figures["m1_wide_space_violations"] == 1 and figures["m3_wide_space_violations"] == 1
+    assert figures["wide_space_violations"] == 2
 
 
 def test_both_lines_wide_count_once(tmp_path):
@@ -177,6 +238,38 @@ def test_unreadable_file(tmp_path):
 def test_no_top_cell(tmp_path):
     path = tmp_path / "empty.gds"
     db.Layout().write(str(path))
+    code, figures = run(path)
+    assert code != 0
+    assert figures == {}
+
+
+def nplus_and_wide_line():
+    shapes = tie_and_nplus(15)
+    shapes.update(lines_apart("Metal1.drawing", (0, 20, 5, 21), 0.16, 0.2, 5))
+    return shapes
+
+
+@pytest.mark.parametrize("missing", ["Metal1.drawing", "Activ.drawing"])
+def test_drawing_without_metal1_or_diffusion(tmp_path, missing):
+    shapes = nplus_and_wide_line()
+    del shapes[missing]
+    code, figures = run(draw(tmp_path, shapes, base=False))
+    assert code != 0
+    assert figures == {}
+
+
+def test_drawing_on_other_layer_numbers(tmp_path):
+    path = draw(tmp_path, nplus_and_wide_line(), base=False)
+    code, figures = run(path)
+    assert code == 0
+    assert figures["lu_b_um"] == pytest.approx(15.0, abs=0.1) and figures["wide_space_violations"] == 1
+
+    layout = db.Layout()
+    layout.read(str(path))
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        layout.set_info(index, db.LayerInfo(info.layer + 200, info.datatype))
+    layout.write(str(path))
     code, figures = run(path)
     assert code != 0
     assert figures == {}
