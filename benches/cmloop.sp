@@ -1,4 +1,5 @@
 diecoa common-mode loop gains, output and node A
+.include $ROOT/cells/coa.sp
 .include $ROOT/benches/fixture.sp
 
 Vdd VDD 0 {vdd}
@@ -20,6 +21,7 @@ Xout AP AN OUTP OUTN FBP FBN OCM PB2 NB3 EN ENB VDD 0 output_stage
 Xcm OUTP OUTN AP AN VCM OCMD ACMD NB4 EN ENB VDD 0 cmfb
 Xdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 INP INN NBT EN ENB VDD 0 trim_dac
 Xfb FBP FBN INP INN 0 feedback
+Xroutes XP XN AP AN FBP FBN OUTP OUTN INP INN NB1 PB3 NB5 PB1 VPC PB2 NB3 OCM NBT 0 routes
 Xlp OUTP VCM 0 adc_load
 Xln OUTN VCM 0 adc_load
 
@@ -31,8 +33,9 @@ Iia 0 ACM dc 0 ac 0
 .control
 * the nodes a reach VCM only after tens of microseconds from a cold start, and a direct operating
 * point fails even with every signal node set to VCM, so the operating point comes from a long
-* transient; the levels it reached are printed for comparison with the pulse bench
-optran 0 0 0 100n 25u 0
+* transient; the levels it reached are printed for comparison with the pulse bench. Its steps are
+* 20 ns because with 100 ns steps it stalled at ss, 3.6 V, -20 C with the drawn blocks extracted
+optran 0 0 0 20n 25u 0
 op
 let acm_mv = 1e3 * ((v(AP) + v(AN)) / 2 - v(VCM))
 let ocm_mv = 1e3 * ((v(OUTP) + v(OUTN)) / 2 - v(VCM))

@@ -21,8 +21,9 @@ Xln OUTN VCM 0 adc_load
 .control
 * the nodes a reach VCM only after tens of microseconds from a cold start, and a direct operating
 * point fails even with every signal node set to VCM, so the operating point comes from a long
-* transient; the levels it reached are printed for comparison with the pulse bench
-optran 0 0 0 100n 25u 0
+* transient; the levels it reached are printed for comparison with the pulse bench. Its steps are
+* 20 ns because with 100 ns steps it stalled at ss, 3.6 V, -20 C with the drawn blocks extracted
+optran 0 0 0 20n 25u 0
 op
 let acm_mv = 1e3 * ((v(xdut.xcoa.ap) + v(xdut.xcoa.an)) / 2 - v(VCM))
 let ocm_mv = 1e3 * ((v(OUTP) + v(OUTN)) / 2 - v(VCM))

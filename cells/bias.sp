@@ -173,10 +173,10 @@ XRC5D COPY5D VSS VSS rppd w=0.5u l=576.92u ; 300 kohm, as the input stage
 XMK5 NB5 WAKE1 NB5_COPY VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; line switch
 
 * the trim dac's units sit on nbt, 1.1 pF of gate behind a 1 uA diode of long units
-XMG7 NBT_COPY BOOST7 VDD VDD sg13_hv_pmos w=9.92u l=1u ng=8 ; 16 uA, sixteen times NBT
+XMG7 NBT_COPY BOOST7 VDD VDD sg13_hv_pmos w=14.89u l=1u ng=12 ; 24 uA, twenty-four times NBT
 XMJ7 BOOST7 WAKE2 PGATE VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 ; boost gate on pgate in the window
 XMO7 BOOST7 WAKE5 VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 ; boost off after it, weak so pgate never sees a short
-XMC7 NBT_COPY NBT_COPY VSS VSS sg13_hv_nmos w=194.08u l=1u ng=40 ; short copy of the dac diode at 16 uA, within 5 mV over corners
+XMC7 NBT_COPY NBT_COPY VSS VSS sg13_hv_nmos w=291.12u l=1u ng=60 ; short copy of the dac diode at 24 uA, within 5 mV over corners
 XMK7 NBT WAKE1 NBT_COPY VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; line switch
 
 * node a precharge

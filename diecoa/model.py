@@ -30,9 +30,11 @@ CODE = 32
 HIGH_CODE = 63
 OVERLOAD = 20e-6
 SWEEP = "dec 20 10 100meg"
-# a cold start from the DC supply reaches the levels of a 60 us optran by 20 us at tt; 25 us keeps a margin
-OPTRAN = "optran 0 0 0 100n 25u 0"
-POWER_UP = "tran 10n 12u 0 20n"
+# a cold start from the DC supply reaches the levels of a 60 us optran by 20 us at tt; 25 us keeps a margin.
+# 20 ns optran steps and 10 ns power-up steps, because longer ones stalled at ss, 3.6 V, -20 C with the
+# drawn blocks extracted
+OPTRAN = "optran 0 0 0 20n 25u 0"
+POWER_UP = "tran 10n 12u 0 10n"
 ENABLE_EDGE = 1e-6
 WAKE_WINDOW = 2e-6
 MEAN_WINDOW = (11e-6, 12e-6)

@@ -426,3 +426,28 @@ Mirror pole lost to routing
 Trim DAC diode off the bits' centre
    With the switches on one side of each unit the diode's centroid sat 2.13 um from the bits'. Each
    unit now sits between its two switches, and the diode and every bit share the array centre.
+
+Trim line landing with the array extracted
+   With the four drawn blocks extracted, the trim line NBT was still 3.2 % short of its level when the
+   wake-up window closed at typical_bcs, and the bias lines took 0.346 us against 0.3 us. The drawn
+   array adds gate and wire capacitance that the 16 uA landing copy no longer charged in the window.
+   The copy now runs at 24 uA with its diode scaled to match, which gives 0.259 us at typical_bcs and
+   0.296 us at slow_hot (`signoff sim` of the crossings configuration, pulse bench).
+
+Operating point stalled at ss, 3.6 V, -20 C
+   With the drawn blocks extracted, the long transient that sets the operating point of the ac benches
+   (cmloop, loop, cmrr, noise and the model's own ac run) stopped with "timestep too small" at
+   slow_cold_high. Its largest step is now 20 ns instead of 100 ns, and the run goes through
+   (cm_phase_margin 56.0 deg there).
+
+Power-up steps at ss, 3.6 V, -20 C
+   With the drawn blocks extracted, the model's power-up transients stopped with "timestep too small"
+   at slow_cold_high, 0.22 us after EN, when the wake-up window closes. Either of the runs at codes 63
+   and 32 with the overload failed, depending on the order of the runs, and each went through with a
+   largest step of 10 ns instead of 20 ns.
+
+Route loads missing from the common-mode loop
+   When the estimated routes between blocks moved into cells/coa.sp, the common-mode loop bench, which
+   places the blocks itself to open the loop, lost them. The routes are now a subcircuit that both the
+   macro and that bench place. The input stage's loop bench (inloop) places the input stage alone and
+   carries no route loads, so its margin is read without them.
