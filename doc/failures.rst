@@ -451,3 +451,10 @@ Route loads missing from the common-mode loop
    places the blocks itself to open the loop, lost them. The routes are now a subcircuit that both the
    macro and that bench place. The input stage's loop bench (inloop) places the input stage alone and
    carries no route loads, so its margin is read without them.
+
+Planted plate fault on the schematic of a drawn block
+   The planted fault that leaves one node-A compensation plate out edited only cells/mirrors.sp. Once
+   the mirrors were simulated extracted from their drawing, the copy still drew both plates, the
+   unity-gain margin held, and the fault went uncaught (the fresh-clone run of cab08b9). The planted
+   patch now leaves the plate out of the netlist and of the drawing's row, and the fault rebuilds the
+   mirrors' GDS in its copy before the benches run.
