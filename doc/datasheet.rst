@@ -1,13 +1,13 @@
 diecoa datasheet
 ================
 
-.. |run| replace:: the fresh-clone `.ci/run` of commit 416b2e8
+.. |run| replace:: the fresh-clone `.ci/run` of commit 323ae4c
 
 diecoa is a fully differential current-mode operational amplifier for the photodiode receiver of a
 pulse oximeter. It takes the photodiode's current across two regulated inputs and delivers four times
 that current, differentially, into the ADC's input resistors. It is a hard macro on the sg13_hv
 devices of IHP SG13G2. The amplifier is powered only while EN is high, so that between LED pulses it
-draws a few nanoamperes, and it settles within about 0.6 us of EN. Its input offset current is
+draws a few nanoamperes, and it settles within about 0.56 us of EN. Its input offset current is
 trimmed once, at 27 C, by a 6-bit current DAC whose bits are pins.
 
 Application
@@ -46,8 +46,10 @@ Block diagram
  trim_dac -----+             cmfb: output and node-A common-mode loops
  (TRIM5..0)                  bias: IREF, EN -> every block; A+ and A- held at VCM while EN is low
 
-The block currents are those of the document "Architecture as built", from its runs on commit
-627964b; the whole macro draws 159.6 uA at tt in |run|.
+The block currents are each block's own supply current at tt, read by the common-mode loop bench
+of |run|. With IREF's 5 uA the whole macro draws 169.2 uA at tt (pulse.idd_ua). Four blocks are
+drawn (input_stage, mirrors, output_stage and trim_dac), and every figure below simulates them from
+their extracted layouts.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -57,15 +59,14 @@ The block currents are those of the document "Architecture as built", from its r
      - Current
      - Function
    * - input_stage
-     - 61 uA
+     - 41.0 uA
      - Two regulated common-gate inputs held at VCM, with 20 uA sinks and a regulation amplifier each.
-       It is the drawn part of the macro.
    * - mirrors
-     - 46 uA
+     - 49.8 uA
      - High-swing cascode PMOS and NMOS mirrors with a ratio of 0.5 onto the nodes A+ and A-, each
        compensated with 12 pF of cap_cmim and clamped to the other within about 1 V.
    * - output_stage
-     - 40 uA
+     - 51.8 uA
      - Two class-AB floating current sources, each of two matched CMOS inverters, that drive the
        outputs and return the same currents to FBP and FBN.
    * - feedback
@@ -73,14 +74,14 @@ The block currents are those of the document "Architecture as built", from its r
      - rsil network: 17 units from FBP to INP and from FBN to INN, 11 units between FBP and FBN, which
        set 1 + R2/R1 = 4.09 and a closed-loop gain of 4.0 with the loads.
    * - cmfb
-     - 12 uA
+     - 11.4 uA
      - The output common-mode loop, through two 500 kohm rhigh resistors, and the node-A loop.
    * - trim_dac
-     - 1.26 uA
+     - 1.26 uA from the inputs
      - 63 units of 20 nA on the line NBT, each steered into INP or INN by the code, so that a code
        moves the differential input current by 40 nA.
    * - bias
-     - 9 uA
+     - 10.3 uA
      - Reference mirror, power-down switches, the precharge of A+ and A- and the wake-up timer that
        lands every bias line within 0.3 us of EN.
 
@@ -159,7 +160,7 @@ Operating conditions
      - uA
    * - Differential output current, linear within 1%
      -
-     - 35
+     - 40
      - uA
 
 The sg13_hv devices are rated for a nominal 3.3 V. The specification's supply range reaches 3.6 V,
@@ -170,14 +171,21 @@ No absolute maximum ratings are given beyond those of the devices.
 .. include:: characteristics.rst
 
 Notes on the table. The pulse bench steps the photocurrent by 2.5 uA over 100 nA of ambient with the
-trim code at 16, so its settled differential output is about 18.3 uA at tt, not 20 uA, and the 1%
-band is 0.2 uA. Settling counts from EN, with the photodiode charged by the step while EN was low.
-The noise figure is a .noise estimate of the input-referred current over 100 Hz to 100 kHz; ngspice
-has no periodic noise analysis and its devices are silent in a transient. Every figure is from
-|run|, except the curves that name another run.
+trim code at 32, where a trimmed part sits, so its settled differential output is about 20.9 uA at
+tt, and the 1% band is 0.2 uA. Settling counts from EN, with the photodiode charged by the step while
+EN was low. The ambient row runs the same pulse over 2 uA of ambient, the top of the receiver's
+range. The specification's noise figure is a .noise estimate of the input-referred current over
+100 Hz to 100 kHz. The ADC's resistors see the whole band, so the table also gives the output noise
+integrated to 100 MHz and its input-referred equal (the output figure over the DC transimpedance).
+ngspice has no periodic noise analysis and its devices are silent in a transient. Every figure is
+from |run|, except the curves that name another run.
 
 Typical performance curves
 --------------------------
+
+.. figure:: views_tt.png
+
+   The pulse and the loop gain at tt with the four drawn blocks extracted and on their schematics.
 
 .. figure:: pulse_corners.png
 
@@ -190,7 +198,8 @@ Typical performance curves
 
 .. figure:: settling_ambient.png
 
-   Settling after EN against the ambient photocurrent at tt (`make ambient`, doc/settling_ambient.csv).
+   Settling after EN against the ambient photocurrent at tt, slow_cold and fast_hot, trim code 32
+   (`make ambient`, doc/settling_ambient.csv).
 
 .. figure:: offset_trim.png
 
@@ -199,7 +208,7 @@ Typical performance curves
 
 .. figure:: noise_density.png
 
-   Input-referred noise current density at the three corners (.noise estimate).
+   Input-referred noise current density at the three corners to 100 MHz (.noise estimate).
 
 Power-down and wake-up
 ----------------------
@@ -209,10 +218,10 @@ VCM and IREF is released, so the macro draws only leakage. No bias line holds ch
 power-down, so the first pulse after a long power-down settles as fast as a repeated one. When EN
 rises, a wake-up timer of about 0.2 us drives every bias line to its level with copies of its
 receiving device, and the loops then settle the output. The energy from EN to a settled output is
-about 0.32 nJ at tt.
+about 0.31 nJ at tt.
 
 EN must be low while VDD ramps. With EN tied to VDD there is no precharge of A+ and A-, which then
-reach VCM only from small sources, and the output is valid only 14.5 to 17.6 us after the start of a
+reach VCM only from small sources, and the output is valid only 14.8 to 18.2 us after the start of a
 10 us ramp.
 
 Offset trim
@@ -240,9 +249,11 @@ Use rules
 - TRIM0 to TRIM5 static while EN is high. Each code moves the output by 160 nA, and a change while
   EN is high was not simulated.
 - IREF from a current source that can rise to VDD when the pin opens.
-- Ambient photocurrent at most 2 uA for settling within 2 us at tt.
-- An input current beyond about 9 uA drives the output past its linear range. After an input of
-  four nominal steps the output returns within 1% in at most 3.3 us once the overload ends.
+- Ambient photocurrent at most 2 uA, up to which the pulse settles within 2 us at every corner and
+  crossing.
+- A differential input beyond about 11 uA drives the output past its linear range (45.3 to 45.8 uA of
+  output). After an input of four nominal steps the output returns within 1% in at most 2.6 us
+  once the overload ends.
 
 Behavioural model
 -----------------
@@ -273,11 +284,11 @@ gave:
        (LED-on minus dark sample of each pulse)
      - 0.999998%
    * - Worst pulse against the DC gain times its input at the sample
-     - 0.00063%
+     - 0.00060%
    * - Deviation from a straight line up to 20 uA of output
-     - 0.00071% of 20 uA
+     - 0.00029% of 20 uA
    * - Output within 1% of the line
-     - up to 36.9 uA
+     - up to 48.9 uA
 
 The model is linear below its smooth output limit and has no noise, so these records show that the
 duty-cycled sampling recovers the modulation and where the model's limit lies. The transistors' own
@@ -286,17 +297,53 @@ linear range is the overload bench's figure in the table above. No record failed
 Layout
 ------
 
-The input stage is drawn by layout/input_stage.py as a hard block of 77,911 um2 with its matched
-devices in common centroid. It passes the kit's DRC and matches its schematic in LVS, and every bench
-of the whole circuit simulates it from its extracted netlist. The project's own rule script
-(layout/rules.py) measures the largest distance from N+ diffusion outside an NWell to a substrate tie
-(LU.b) and the spaces beside wide metal on the built GDS. The table above gives its figures. The
-same run printed no smallest space beside a wide line, because no pair of lines lies within twice a
-wide-metal rule's space.
+Four of the seven blocks are drawn, each by its own script in layout/ into a hard block that passes
+the kit's DRC and matches its schematic in LVS. The routes between blocks stand as estimated loads in
+cells/coa.sp until the macro is assembled, and the bias block, cmfb and the feedback network are
+simulated from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Block
+     - Area (um2)
+     - Matching
+   * - input_stage
+     - 77,911
+     - Sinks in two rows in common centroid, the other matched sets in one-row common-centroid arrays
+       with end dummies.
+   * - mirrors
+     - 124,058
+     - XP and XN units interdigitated, each PMOS unit in a well on its own source, degeneration
+       interleaved, node-A plates and bypass capacitors in mirror image.
+   * - output_stage
+     - 18,825
+     - Each floating source's output and feedback inverters in common centroid with end dummies, the top
+       sources and bottom sinks matched.
+   * - trim_dac
+     - 67,214
+     - The 63 units and the diode's 50 in one array with dummies, every bit symmetric about the centre.
+
+The project's own rule script (layout/rules.py) measures the largest distance from N+ diffusion
+outside an NWell to a substrate tie (LU.b) and the spaces beside wide metal on each GDS. The table
+above gives its figures.
 
 .. figure:: input_stage_layout.png
 
    The drawn input stage.
+
+.. figure:: mirrors_layout.png
+
+   The drawn mirrors.
+
+.. figure:: output_stage_layout.png
+
+   The drawn output stage.
+
+.. figure:: trim_dac_layout.png
+
+   The drawn trim DAC.
 
 Verification
 ------------
@@ -308,5 +355,8 @@ and passives are run by `make crossings` and recorded in the document "Crossings
 holds. Three planted faults, each a slip applied to a copy of the project, must be caught by the run: a
 2R1 unit left out by the feedback generator (caught by the closed-loop gain), one compensation plate
 left out of A+ (caught by the unity-gain gain margin) and a row of substrate ties left out of the
-drawing (caught by the LU.b figure). Antenna rules, device reliability and the blocks other than the
-input stage as drawn layout are not covered.
+drawing (caught by the LU.b figure). Antenna rules, device reliability, the routes between blocks
+and the bias block, cmfb and the feedback network as drawn layout are not covered. The output stage's
+clipping current and the trim DAC's wake-up are met with the block extracted, but their benches also
+simulate the bias block (and for the output stage cmfb and the feedback network) from its
+schematic, so those two rows stand open in signoff/pending until those blocks are drawn.

@@ -298,3 +298,170 @@ the same netlists, unless the row names another run.
        3.6 V beside the devices' 3.3 V nominal rating, and say that device lifetime at 3.6 V is not
        covered.
      - datasheet, operating conditions
+
+Review of the signed-off circuit
+--------------------------------
+
+The signed-off circuit, with the input stage as its only drawn block, was reviewed from its netlists,
+its pulse waveforms at the three corners, its layout plot, the model and the datasheet, and run at the
+crossings. The rows below give each finding with the change made and the run or test that covers it.
+Figures of the crossings come from doc/crossings.rst (the netlists of commit c28d608, the four drawn
+blocks extracted), and figures of the corners from the fresh-clone `.ci/run` of commit 323ae4c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - With 2 uA of ambient light, the top of the receiver's range, the pulse settled in 1.56 us at tt
+       and 2.30 us at ss, 3.0 V, 85 C, and at trim code 32, where a trimmed part sits, in 2.34 us at tt
+       and 3.41 us at ss, 3.0 V, 85 C. The 20 uA step then took the output to about 36 uA, the end of a
+       35 to 37 uA linear range, because the floating current sources clipped near 39.5 uA.
+     - high
+     - The floating current sources were widened from 16 and 20 uA to 21 and 25 uA, with the inverters
+       at 12.5 uA and a lower gm/ID so that their transconductance stays where it was. The output clips
+       near 49 uA, the linear range is 44.5 to 46.0 uA over the crossings, and the pulse with 2 uA of
+       ambient at code 32 settles in 0.64 us at tt, 0.86 us at slow_cold and 0.67 us at fast_hot at the three corners and 0.81 to 1.61 us over the
+       crossings (slow_hot the slowest). A project row holds it, and the linear-range row was raised to
+       40 uA.
+     - pulse at 2 uA of ambient (row settling_ambient), overload.linear_range_ua (row linear_range)
+   * - N2
+     - CI took 1519 s and 175 CPU-minutes with one drawn block, 99 of them in the trim bench, so three
+       more drawn blocks would not fit.
+     - medium
+     - The trim reading changes the code in the powered run through external sources, with one
+       power-up a temperature in place of one a code, and takes the same decisions. The fresh-clone `.ci/run` of commit 323ae4c, with the five configurations, took 26.5 minutes (1588 s) and 169 CPU-minutes (166.1 user and 2.8 system), of which the trim bench's 30 runs took about 47.
+     - the fresh-clone CI time, recorded in the README
+   * - N3
+     - The README's results table was cut by a stray line between its rows.
+     - low
+     - The README now points to the datasheet for every characteristic and keeps only the table of
+       configurations and their verdicts.
+     - README
+   * - N4
+     - Most benches ran at trim code 16, which adds 0.62 uA of input offset, with no stated reason.
+     - low
+     - Every bench runs at code 32, where a trimmed part sits and the DAC adds 20 nA in the ambient's
+       direction, except pulse_full (code 63) and startup (pins tied to the supply). The fixture gives
+       the reason.
+     - benches/fixture.sp
+   * - N6
+     - The feedback network's own capacitance (about 0.5 pF spread along each 76 kohm R2 arm) lags the
+       feedback current by about 15 deg at the unity-gain crossover.
+     - medium
+     - Not changed. It waits for the feedback network's drawing, which will judge the drawn network on
+       that pole. The loop rows already include the schematic network's estimated wire loads.
+     - the feedback network's block row, when it is drawn
+   * - N7
+     - `make pulse` rewrote the committed doc/pulse_tt.png, so a first run left the checkout changed.
+     - low
+     - The main job plots into build/pulse_tt.png; the committed plots come from `make figures`.
+     - `make pulse` on the fresh clone of commit 323ae4c wrote build/pulse_tt.png and left `git status` clean
+   * - N8
+     - The rule script passed a GDS that held none of its layers, and its LU.b tests held one tie and one
+       N+ shape.
+     - medium
+     - The script fails on a drawing without Metal1 or diffusion, or on other layer numbers. LU.b and the
+       wide-line spaces are tested with several ties, several N+ shapes and two neighbours, in both
+       orders.
+     - tests/test_rules.py
+   * - N9
+     - The figures of phase_margin, cm_phase_margin and cmrr came from functions that no test called, and
+       21 of 36 single-line changes to the measurement code passed every test.
+     - medium
+     - Every figure that a row judges has a known-answer test that a factor of 2, a swapped edge or a
+       sign fails; every worst pick is tested with unequal values in both orders, and every guard with
+       the input that must trip it.
+     - tests/test_post.py, tests/test_measure.py, tests/test_trim.py, tests/test_model.py
+   * - N10
+     - Facts typed twice had drifted. The NB1 landing copies differed from their diode, the README
+       retyped the datasheet's tables, the pulse timing stood in three places and the nominal gain was
+       defined three times.
+     - medium
+     - A test ties every landing copy in the bias block to the diode that it copies. The README points
+       to the datasheet, the pulse windows are read from the deck's own edges, and one nominal gain is
+       defined.
+     - tests/test_sizes.py, tests/test_post.py
+   * - N11
+     - The datasheet gave the input noise over 100 Hz to 100 kHz only, while the ADC samples the whole
+       band (717 uV rms at the outputs to 100 MHz at tt, 17.9 nA rms referred to the input).
+     - medium
+     - The noise bench also prints the output noise to 100 MHz and its input-referred equal, and the
+       datasheet gives it with its band beside the specification's figure, with the density to
+       100 MHz. Lowering it is left to later work.
+     - noise.out_wide_uv, noise.in_wide_na
+   * - Q2
+     - The ambient row at code 16 ended 2.5 uA below a trimmed part, so a stage widened to pass at
+       code 16 could fail in use.
+     - high
+     - The ambient row and the ambient sweep run at code 32.
+     - row settling_ambient, `make ambient` (doc/settling_ambient.csv)
+   * - Q4
+     - More current in the floating sources would raise the inverters' transconductance and the loop
+       gain by about 0.8 to 0.9 dB, with a unity-gain margin of 10.87 dB at ff, 3.0 V, 85 C.
+     - medium
+     - The inverters run at a lower gm/ID, so their transconductance stays as it was. The unity-gain
+       margin is 11.09 to 14.03 dB over the crossings (fast_hot_low the lowest) and 11.56 dB (fast_hot) to 13.80 dB (slow_cold) at
+       the three corners.
+     - loop.gm_db at the corners and crossings (row unity_gain_margin)
+   * - Q5
+     - fcs.clip_ua is a DC figure that capacitance-only extraction cannot move, and the wire estimates
+       for routes between blocks would have left the netlists with the drawn blocks' own estimates.
+     - medium
+     - fcs.clip_ua stays as the output stage's function row, and the whole circuit's loop rows judge the
+       stage's extracted capacitance. The route estimates stand in cells/coa.sp as a subcircuit that
+       the macro and the common-mode loop bench place, until the macro is assembled.
+     - loop rows with the drawn blocks extracted; cells/coa.sp
+
+The wider output stage was then reviewed once more, with the specification and the changed plan only,
+by reading the netlists, running the pulse and common-mode loop benches once each and single-thread
+decks of the output stage over 81 points of process, supply, temperature and passives. The review
+found no row that fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At ss, 3.0 V, 85 C with worst-case resistors the bottom sink of a floating source keeps only
+       0.06 V above its saturation voltage (0.10 V at slow_cold, 0.29 V at tt), and its degenerated
+       output resistance falls to 0.5 Mohm. No figure fails there.
+     - low
+     - Not changed. The margin is recorded here, and slow_hot (ss, 3.0 V, 85 C) is the crossing that
+       watches it: the pulse with 2 uA of ambient, the linear range and the overload recovery are all
+       slowest or lowest there and still met.
+     - doc/crossings.rst, slow_hot
+   * - W2
+     - The slowest case of the pulse with 2 uA of ambient is ss, 3.0 V, 85 C at 1.61 us, 80% of the
+       limit, where CI's slow_cold reads 0.86 us, so CI does not run the binding case. The slow part is
+       a tail of about 0.5 uA with a time constant near 0.7 us that appears only with large ambient;
+       the output stage's incremental gain at 36 uA is 62% of its small-signal value at every corner,
+       so the stage alone does not explain it.
+     - low
+     - The crossings run records the case, and its cause is to be found before any change that lowers
+       the output stage's clipping current.
+     - doc/crossings.rst (row settling_ambient at slow_hot)
+   * - W3
+     - The output stage draws about 52 uA against its 40 uA budget and the whole IP about 164 uA of
+       its own against the plan's 125 uA, and the reason was not written beside the budget.
+     - low
+     - The reasons (2 uA of ambient and a 40 uA linear range need at least about 22 uA per top node)
+       are given with each block's current in the document "Architecture as built".
+     - cmloop block currents, pulse.idd_ua (row supply_current)
+   * - W4
+     - The unity-gain margin over the crossings was not given with the change. It is lowest at
+       ff, 3.0 V, 85 C, and the change itself moved it by about 0.1 dB.
+     - low
+     - Given in row Q4 above from the crossings run. No further transconductance may be added to the
+       stage without running the loop at the crossings.
+     - loop.gm_db at the crossings (row unity_gain_margin)

@@ -29,15 +29,15 @@ of the datasheet, and its verdicts are these:
 
 | Configuration | Judges | Simulated extracted | Verdict |
 |---|---|---|---|
-| signoff/diecoa.toml | every row of the specification and the project's rows, at tt, slow_cold and fast_hot, 10 mismatch seeds where matching matters; two planted circuit faults | input_stage, mirrors, output_stage, trim_dac in every bench (feedback, cmfb and bias as schematics, the routes between blocks as estimated loads in cells/coa.sp) | CI_DIECOA |
-| signoff/input_stage.toml | DRC, LVS, extraction, the input regulation's margin, LU.b and wide-metal rules; a planted layout fault | input_stage | CI_INPUT_STAGE |
-| signoff/mirrors.toml | DRC, LVS, extraction, the mirror pole, the two rules | mirrors (bias lines from bench sources) | CI_MIRRORS |
-| signoff/output_stage.toml | DRC, LVS, extraction, the clipping current, the two rules | output_stage (bias, cmfb and feedback as schematics) | CI_OUTPUT_STAGE |
-| signoff/trim_dac.toml | DRC, LVS, extraction, the DAC line's wake-up, the two rules | trim_dac (bias as schematic) | CI_TRIM_DAC |
+| signoff/diecoa.toml | every row of the specification and the project's rows, at tt, slow_cold and fast_hot, 10 mismatch seeds where matching matters; two planted circuit faults | input_stage, mirrors, output_stage, trim_dac in every bench (feedback, cmfb and bias as schematics, the routes between blocks as estimated loads in cells/coa.sp) | PASS |
+| signoff/input_stage.toml | DRC, LVS, extraction, the input regulation's margin, LU.b and wide-metal rules; a planted layout fault | input_stage | PASS |
+| signoff/mirrors.toml | DRC, LVS, extraction, the mirror pole, the two rules | mirrors (bias lines from bench sources) | PASS |
+| signoff/output_stage.toml | DRC, LVS, extraction, the clipping current, the two rules | output_stage (bias, cmfb and feedback as schematics) | OPEN (output_range, listed in signoff/pending) |
+| signoff/trim_dac.toml | DRC, LVS, extraction, the DAC line's wake-up, the two rules | trim_dac (bias as schematic) | OPEN (dac_wake, listed in signoff/pending) |
 
 The output stage's and the trim DAC's own rows are met with the block extracted, but the benches also
 simulate undrawn blocks from their schematics (the bias block lands the DAC's line, cmfb closes the
-output common-mode loop), so signoff holds those rows to the schematic until those blocks are drawn.
+output common-mode loop), so those rows stay open until those blocks are drawn.
 They stand in signoff/pending with their figures.
 
 The benches run at trim code 32, where a trimmed part sits, except pulse_full (code 63, the DAC's
@@ -106,7 +106,8 @@ with its reason.
 
     make signoff
 
-CI_TIME
+The fresh-clone `.ci/run` of commit 323ae4c, with an empty HOME, took 26.5 minutes (1588 s) and 169
+CPU-minutes (166.1 user and 2.8 system, as `time` printed them) on 8 cores.
 
 ## Layout of the repository
 
