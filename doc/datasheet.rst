@@ -327,7 +327,8 @@ simulated from their schematics.
 
 The project's own rule script (layout/rules.py) measures the largest distance from N+ diffusion
 outside an NWell to a substrate tie (LU.b) and the spaces beside wide metal on each GDS. The table
-above gives its figures.
+above gives its figures. The plots below are drawn by `make layout-plot` from the GDS built at commit
+323ae4c, whose layout scripts and netlists are those of |run|.
 
 .. figure:: input_stage_layout.png
 

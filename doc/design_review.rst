@@ -335,7 +335,9 @@ blocks extracted), and figures of the corners from the fresh-clone `.ci/run` of 
        more drawn blocks would not fit.
      - medium
      - The trim reading changes the code in the powered run through external sources, with one
-       power-up a temperature in place of one a code, and takes the same decisions. The fresh-clone `.ci/run` of commit 323ae4c, with the five configurations, took 26.5 minutes (1588 s) and 169 CPU-minutes (166.1 user and 2.8 system), of which the trim bench's 30 runs took about 47.
+       power-up a temperature in place of one a code, and takes the same decisions. The fresh-clone
+       `.ci/run` of commit 323ae4c, with the five configurations, took 26.5 minutes (1588 s) and 169
+       CPU-minutes (166.1 user and 2.8 system), of which the trim bench's 30 runs took about 47.
      - the fresh-clone CI time, recorded in the README
    * - N3
      - The README's results table was cut by a stray line between its rows.

@@ -50,7 +50,8 @@ range. At the crossings of supply, temperature and passives (doc/crossings.rst) 
 Four leaf blocks are drawn, each by a short script in layout/ that states its matched sets, their
 patterns and dummies, its row order and its critical nets; layout/drawing.py places the kit's PCells
 one at a time through KLayout's Python module and draws the rows, wells, ties, tracks, vias and labels
-with gdstk. `make layout` builds every GDS into build/gds/ and `make layout-plot` draws the plots below.
+with gdstk. `make layout` builds every GDS into build/gds/ and `make layout-plot` draws the plots below;
+the committed plots were drawn from the GDS built at commit 323ae4c.
 
 | Block | Matching |
 |---|---|
@@ -108,6 +109,10 @@ with its reason.
 
 The fresh-clone `.ci/run` of commit 323ae4c, with an empty HOME, took 26.5 minutes (1588 s) and 169
 CPU-minutes (166.1 user and 2.8 system, as `time` printed them) on 8 cores.
+About 47 of those CPU-minutes are the trim bench's 30 runs (the sum of their wall times; each runs on
+one ngspice thread).
+Before the trim reading was shortened, the fresh-clone run with the input stage as the only drawn
+block took 1519 s and 175 CPU-minutes, 99 of them in the trim bench.
 
 ## Layout of the repository
 
