@@ -48,8 +48,8 @@ Block diagram
 
 The block currents are each block's own supply current at tt, read by the common-mode loop bench
 of |run|. With IREF's 5 uA the whole macro draws 169.2 uA at tt (pulse.idd_ua). Four blocks are
-drawn (input_stage, mirrors, output_stage and trim_dac), and every figure below simulates them from
-their extracted layouts.
+drawn (input_stage, mirrors, output_stage and trim_dac), and every figure of the whole circuit below
+simulates them from their extracted layouts.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -249,8 +249,8 @@ Use rules
 - TRIM0 to TRIM5 static while EN is high. Each code moves the output by 160 nA, and a change while
   EN is high was not simulated.
 - IREF from a current source that can rise to VDD when the pin opens.
-- Ambient photocurrent at most 2 uA, up to which the pulse settles within 2 us at every corner and
-  crossing.
+- Ambient photocurrent at most 2 uA. The pulse settles within 2 us from 0.1 to 2 uA at tt, slow_cold
+  and fast_hot (the ambient sweep), and at 2 uA at every crossing (doc/crossings.rst).
 - A differential input beyond about 11 uA drives the output past its linear range (45.3 to 45.8 uA of
   output). After an input of four nominal steps the output returns within 1% in at most 2.6 us
   once the overload ends.

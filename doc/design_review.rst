@@ -305,8 +305,10 @@ Review of the signed-off circuit
 The signed-off circuit, with the input stage as its only drawn block, was reviewed from its netlists,
 its pulse waveforms at the three corners, its layout plot, the model and the datasheet, and run at the
 crossings. The rows below give each finding with the change made and the run or test that covers it.
-Figures of the crossings come from doc/crossings.rst (the netlists of commit c28d608, the four drawn
-blocks extracted), and figures of the corners from the fresh-clone `.ci/run` of commit 323ae4c.
+The failing cases are the figures of that review, on commit 095e5e2 (its fresh-clone run and its
+bench runs there). The figures of the fixes come from doc/crossings.rst for the crossings (the
+netlists of commit c28d608, the four drawn blocks extracted) and from the fresh-clone `.ci/run` of
+commit 323ae4c for the corners.
 
 .. list-table::
    :header-rows: 1
@@ -349,9 +351,9 @@ blocks extracted), and figures of the corners from the fresh-clone `.ci/run` of 
      - Most benches ran at trim code 16, which adds 0.62 uA of input offset, with no stated reason.
      - low
      - Every bench runs at code 32, where a trimmed part sits and the DAC adds 20 nA in the ambient's
-       direction, except pulse_full (code 63) and startup (pins tied to the supply). The fixture gives
-       the reason.
-     - benches/fixture.sp
+       direction, except pulse_full (code 63, the DAC's whole current) and startup (code 31, its pins
+       tied to the ramping supply). The fixture and those two benches give the reasons.
+     - benches/fixture.sp, benches/pulse_full.sp, benches/startup.sp
    * - N6
      - The feedback network's own capacitance (about 0.5 pF spread along each 76 kohm R2 arm) lags the
        feedback current by about 15 deg at the unity-gain crossover.
@@ -422,8 +424,10 @@ blocks extracted), and figures of the corners from the fresh-clone `.ci/run` of 
 
 The wider output stage was then reviewed once more, with the specification and the changed plan only,
 by reading the netlists, running the pulse and common-mode loop benches once each and single-thread
-decks of the output stage over 81 points of process, supply, temperature and passives. The review
-found no row that fails.
+decks of the output stage over 81 points of process, supply, temperature and passives. Its runs used
+the present netlists of the signal path (the output stage unchanged since commit 0652def), and the
+figures of rows W1 to W4 are its own, except where a row names the crossings run. The review found no
+row that fails.
 
 .. list-table::
    :header-rows: 1

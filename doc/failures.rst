@@ -432,13 +432,13 @@ Trim line landing with the array extracted
    wake-up window closed at typical_bcs, and the bias lines took 0.346 us against 0.3 us. The drawn
    array adds gate and wire capacitance that the 16 uA landing copy no longer charged in the window.
    The copy now runs at 24 uA with its diode scaled to match, which gives 0.259 us at typical_bcs and
-   0.296 us at slow_hot (`signoff sim` of the crossings configuration, pulse bench).
+   0.296 us at slow_hot (the crossings run on the netlists of commit c28d608, doc/crossings.rst).
 
 Operating point stalled at ss, 3.6 V, -20 C
    With the drawn blocks extracted, the long transient that sets the operating point of the ac benches
    (cmloop, loop, cmrr, noise and the model's own ac run) stopped with "timestep too small" at
    slow_cold_high. Its largest step is now 20 ns instead of 100 ns, and the run goes through
-   (cm_phase_margin 56.0 deg there).
+   (cm_phase_margin 56.0 deg there in the crossings run on the netlists of commit c28d608).
 
 Power-up steps at ss, 3.6 V, -20 C
    With the drawn blocks extracted, the model's power-up transients stopped with "timestep too small"
