@@ -108,7 +108,9 @@ Pins
    * - VCM
      - input
      - VDD/2
-     - Mid-rail, the return of the loads. The macro draws no DC current from it.
+     - Mid-rail, the return of the loads. The macro draws no DC current from it. Each EN edge draws
+       charge from it, so drive it from at most 1 kohm, as the benches do. From 100 kohm the pulse
+       settles later than 2 us.
    * - IREF
      - input
      - about 0.8 V
@@ -172,10 +174,11 @@ No absolute maximum ratings are given beyond those of the devices.
 
 Notes on the table. The pulse bench steps the photocurrent by 2.5 uA over 100 nA of ambient with the
 trim code at 32, where a trimmed part sits, so its settled differential output is about 20.9 uA at
-tt, and the 1% band is 0.2 uA. Settling counts from EN, with the photodiode charged by the step while
-EN was low. The ambient row runs the same pulse over 2 uA of ambient, the top of the receiver's
-range. The specification's noise figure is a .noise estimate of the input-referred current over
-100 Hz to 100 kHz. The ADC's resistors see the whole band, so the table also gives the output noise
+tt, and the 1% band is 0.2 uA. Settling counts from EN, with the step applied at EN's rise. A step that
+starts while EN is low charges the photodiode through the input hold switches and settles later. The
+ambient row runs the same pulse over 2 uA of ambient, the top of the receiver's range. The
+specification's noise figure is a .noise estimate of the input-referred current over 100 Hz to
+100 kHz. The ADC's resistors see the whole band, so the table also gives the output noise
 integrated to 100 MHz and its input-referred equal (the output figure over the DC transimpedance).
 ngspice has no periodic noise analysis and its devices are silent in a transient. Every figure is
 from |run|, except the curves that name another run.
@@ -250,7 +253,8 @@ Use rules
   EN is high was not simulated.
 - IREF from a current source that can rise to VDD when the pin opens.
 - Ambient photocurrent at most 2 uA. The pulse settles within 2 us from 0.1 to 2 uA at tt, slow_cold
-  and fast_hot (the ambient sweep), and at 2 uA at every crossing (doc/crossings.rst).
+  and fast_hot (the ambient sweep), and at 2 uA at every crossing, with nominal devices. Over mismatch
+  at ss, 3.0 V and 85 C with 2 uA of ambient, a part can take longer than 2 us.
 - A differential input beyond about 11 uA drives the output past its linear range (45.3 to 45.8 uA of
   output). After an input of four nominal steps the output returns within 1% in at most 2.6 us
   once the overload ends.
