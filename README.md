@@ -38,7 +38,9 @@ of the datasheet, and its verdicts are these:
 The output stage's and the trim DAC's own rows are met with the block extracted, but the benches also
 simulate undrawn blocks from their schematics (the bias block lands the DAC's line, cmfb closes the
 output common-mode loop), so those rows stay open until those blocks are drawn.
-They stand in signoff/pending with their figures.
+They stand in signoff/pending with their figures. The locked limits of diecoa4, of the assembled
+macros (diecoa_macro, diecoa4_macro), of the drawn cmfb and feedback blocks and of the split bias block
+(bias_ref, bias_slice) are copied into signoff/ and stand in signoff/pending as not built.
 
 The benches run at trim code 32, where a trimmed part sits, except pulse_full (code 63, the DAC's
 whole current) and startup (code 31, pins tied to the ramping supply). The project's row
