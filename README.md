@@ -116,9 +116,9 @@ one ngspice thread).
 Before the trim reading was shortened, the fresh-clone run with the input stage as the only drawn
 block took 1519 s and 175 CPU-minutes, 99 of them in the trim bench.
 The fresh-clone run of commit 9533817, whose benches and netlists are those of 323ae4c, took 50.5
-minutes (3034 s) and 323 CPU-minutes (319.6 user and 3.9 system) on 8 cores. Both
-are far above the budget of 120 CPU-minutes, which a 2-core machine needs to finish within CI's 120
-minutes, so the CI time stands in signoff/pending.
+minutes (3034 s) and 323 CPU-minutes (319.6 user and 3.9 system) on 8 cores. Both runs are far above
+the budget of 120 CPU-minutes, which a 2-core machine needs to finish within CI's 120 minutes, so the
+CI time stands in signoff/pending.
 
 ## Layout of the repository
 
